@@ -1,0 +1,22 @@
+* etal_lsd: level shifter down, 3.3 V comparator output to 1.2 V logic, not inverting.
+* Ports: vdda (3.3 V rail), vddd (1.2 V rail), vss (common ground), in (etal_cmp out, VDDA
+*        levels; may sit near mid-rail while the comparator is balanced), out (VDDD levels, to
+*        the synchroniser flop of etal_ctrl).
+* Budget: the first inverter is current-limited: with in at mid-rail it draws about 1 uA, so
+*        over the ~18 us a frame of a balanced comparator (clocks 1260 to 215) it adds well
+*        under 1 uA to the frame average (comparator output stage + etal_lsd <= 5 uA).
+.subckt etal_lsd vdda vddd vss in out
+* -- hv inverter on VDDA, long and narrow: W/L = 0.3u/12u (NMOS) and 0.3u/6u (PMOS) limit the
+* --   through current at mid-rail to about 1 uA; it drives only the next gate (a few fF), so
+* --   the edge still takes only ~10 ns
+XM1 x in vss vss sg13_hv_nmos w=0.3u l=12u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM2 x in vdda vdda sg13_hv_pmos w=0.3u l=6u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* -- hv-gate inverter on VDDD: thick gates take the 3.3 V swing of x; the PMOS (source at
+* --   VDDD) is off for x above about VDDD - 0.6 V, so a mid-rail x draws no current here;
+* --   L = 0.6u / 0.5u keeps this stage's own through current small while x passes by
+XM3 out x vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM4 out x vddd vddd sg13_hv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* -- estimated wire loads: local node, and a 100 um run to the synchroniser flop
+C_w_x x vss 2f
+C_w_out out vss 10f
+.ends etal_lsd
