@@ -86,13 +86,12 @@ def check_levels(level_v, expected=LEVELS_V, tol=1e-6):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    else:
-        run_dir = os.environ.get("SIGNOFF_DIR")
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    path = argv[1] if len(argv) > 1 else "delay_table.txt"
+    if not os.path.isabs(path):
         if not run_dir:
-            raise SystemExit("etal.delay: no table given and SIGNOFF_DIR is not set")
-        path = os.path.join(run_dir, "delay_table.txt")
+            raise SystemExit("etal.delay: a relative table path needs SIGNOFF_DIR (the run folder)")
+        path = os.path.join(run_dir, path)
     lev, dly, ofs = read_table(path)
     check_levels(lev)
     fig = delay_figures(lev, dly)

@@ -29,6 +29,11 @@ XMO3 ib_ramp na vssa vssa sg13_hv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.7u p
 XMS1 ns vssa vdda vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMS2 ns na vssa vssa sg13_hv_nmos w=10u l=4u ng=2 as=1.7p ad=1.0p ps=11.8u pd=5.4u
 XMS3 nc ns na vssa sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+* -- loop compensation: nb (MN1's drain, the loop's high-impedance node) gets the dominant pole.
+* --   Without it the loop oscillates at typical (na 0.46 to 1.23 V at about 3 MHz); 0.5 pF still
+* --   rings, 1 to 3 pF settle at every corner; 3 pF (cap_cmim 44.7 um square) for margin, and
+* --   the loop still settles within 5 us of the supply (startup bench)
+XCC nb vssa cap_cmim w=44.7u l=44.7u
 * -- estimated wire loads on the bias lines (runs of about 200 um to the blocks)
 C_w_na na vssa 20f
 C_w_nc nc vssa 20f

@@ -70,9 +70,14 @@ XNO2 ramp_on rd2 vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2
 XPO1 no1 rrst_h vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XPO2 ramp_on rd2 no1 vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 Xinvr vdda vssa ramp_on ramp_onb etal_ramp_inv
-* -- the TGs: W = 1 um, L = 0.45 um; they pass no DC current (the comparator input is a gate)
-XTBN bal bal_on out vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XTBP bal nbal_b out vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+* -- the TGs pass no DC current (the comparator input is a gate). Balance TG: the comparator,
+* --   balanced with inputs on bout and C_H, rings on its own kickback when its ramp input
+* --   sees more than a few kOhm (3 kOhm held, 20 kOhm rang at 2.4 V); W = 3 um NMOS and 6 um
+* --   PMOS keep it near 1.5 kOhm up to 2.73 V, where only the PMOS conducts. Its turn-off
+* --   charge (about 15 fC) lands on C_R once: under 1 mV, nearly the same at every level
+XTBN bal bal_on out vssa sg13_hv_nmos w=3u l=0.45u ng=1 as=1.0p ad=1.0p ps=6.7u pd=6.7u
+XTBP bal nbal_b out vdda sg13_hv_pmos w=6u l=0.45u ng=2 as=1.0p ad=1.0p ps=7.4u pd=7.4u
+* -- ramp TG: W = 1 um, L = 0.45 um; C_R (20 pF) sits behind it, so its resistance is no matter
 XTRN cr ramp_on out vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XTRP cr ramp_onb out vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 * -- estimated wire loads: C_R top plate run and the out run to the comparator

@@ -1,0 +1,206 @@
+"""Deck pieces for the command benches that run the whole ETAL channel (conv, power).
+
+A command bench runs under signoff: SIGNOFF_HEADER (models, corner, seed, temperature and the
+vdd / vddd parameters), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder) are
+set, and it starts in the project's root. Every deck written here instantiates the analog top
+Xadc (ip/etal_adc.spice) first, so that under mismatch its devices take the same draws in every
+ngspice run of one sample (the trim search and the frames see the same chip).
+
+The controller etal_ctrl (rtl/etal_ctrl.sv) acts through XSPICE d_cosim, built with Verilator
+(benches/cosim/etal_ctrl_vl.sv gives it one input and one output vector, in its port order). Its
+outputs leave through dac_bridges into kit sg13g2_buf_1 cells in transistors on VDDD, so the
+level shifters see real edges; the comparator's decision (etal_lsd out) is loaded by a kit
+sg13g2_inv_1 (about the synchroniser flop's D) and enters through an adc_bridge.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+
+T_CLK = 78.125e-9          # 12.8 MHz
+T_RST = 4.02e-6            # rst_n rises here; the next clock edge starts clock 0 of frame 1
+# clock edges cross VDDD/2 at 0.5 ns + k T_CLK; the first after T_RST begins clock 0
+K0 = int((T_RST - 0.5e-9) / T_CLK) + 1
+T0 = 0.5e-9 + K0 * T_CLK   # start of clock 0 of frame 1
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or a figure that could not be read: the bench fails."""
+
+
+def env(name: str) -> str:
+    val = os.environ.get(name)
+    if not val:
+        raise BenchError(f"{name} is not set: this bench runs under signoff (a command bench)")
+    return val
+
+
+def kit_root() -> str:
+    return os.path.join(env("PDK_ROOT"), "ihp-sg13g2")
+
+
+def stdcells() -> str:
+    path = os.path.join(kit_root(), "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    if not os.path.isfile(path):
+        raise BenchError(f"kit cell netlist missing: {path}")
+    return path
+
+
+def header_text() -> str:
+    """The header that signoff wrote: a file name, or the text itself."""
+    hdr = env("SIGNOFF_HEADER")
+    if os.path.isfile(hdr):
+        with open(hdr) as fh:
+            return fh.read()
+    if ".lib" in hdr or ".temp" in hdr:
+        return hdr
+    raise BenchError(f"SIGNOFF_HEADER is neither a file nor a header: {hdr[:80]!r}")
+
+
+def spiceinit(folder: str) -> None:
+    """ngspice reads .spiceinit from its working folder: load the kit's compiled models."""
+    osdi_dir = os.path.join(kit_root(), "libs.tech", "ngspice", "osdi")
+    lines = []
+    for name in OSDI:
+        path = os.path.join(osdi_dir, name)
+        if not os.path.isfile(path):
+            raise BenchError(f"compiled model missing: {path}")
+        lines.append(f"osdi '{path}'")
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
+
+
+def build_controller(folder: str, root: str) -> str:
+    """Build rtl/etal_ctrl.sv (through the vector wrapper benches/cosim/etal_ctrl_vl.sv) into a
+    Verilator shared library for d_cosim, in the run folder; returns its path. ngspice's own
+    script vlnggen runs Verilator and g++ (its flags: -fpic, no -march)."""
+    out_dir = os.path.join(folder, "ctrl_vl")
+    os.makedirs(out_dir, exist_ok=True)
+    srcs = [os.path.join(root, "benches", "cosim", "etal_ctrl_vl.sv"),
+            os.path.join(root, "rtl", "etal_ctrl.sv")]
+    for src in srcs:
+        if not os.path.isfile(src):
+            raise BenchError(f"controller source missing: {src}")
+    if not os.path.isfile(VLNGGEN):
+        raise BenchError(f"ngspice's vlnggen script is missing: {VLNGGEN}")
+    log = os.path.join(out_dir, "vlnggen.log")
+    with open(log, "w") as fh:
+        r = subprocess.run(["ngspice", "--", VLNGGEN, *srcs], cwd=out_dir, stdout=fh,
+                           stderr=subprocess.STDOUT)
+    libs = [f for f in os.listdir(out_dir) if f.endswith(".so")]
+    if r.returncode != 0 or len(libs) != 1:
+        raise BenchError(f"vlnggen did not build one shared library (exit {r.returncode},"
+                         f" found {libs}); see {log}")
+    lib = os.path.join(out_dir, "etal_ctrl_vl.so")
+    os.replace(os.path.join(out_dir, libs[0]), lib)
+    return lib
+
+
+def includes(root: str, netlist: str | None = None) -> str:
+    netlist = netlist or env("SIGNOFF_NETLIST")
+    return (f".include {netlist}\n"
+            f".include {os.path.join(root, 'ip', 'etal_adc.spice')}\n"
+            f".include {stdcells()}\n")
+
+
+def adc_instance() -> str:
+    return "Xadc vdda 0 vddd vin smp rrst tst t3 t2 t1 t0 cmp etal_adc\n"
+
+
+def supplies(t_up: float = 1e-6) -> str:
+    """VDDA and VDDD rise together from 0 over t_up, each through 1 Ohm; the input pin through
+    1 kOhm from a bench source (vin_s), as a sensor divider's output would drive it."""
+    return (f"Vdda vdda_s 0 pwl(0 0 {t_up:g} {{vdd}})\n"
+            "Rdda vdda_s vdda 1\n"
+            f"Vddd vddd_s 0 pwl(0 0 {t_up:g} {{vddd}})\n"
+            "Rddd vddd_s vddd 1\n"
+            "Rin vin_s vin 1k\n"
+            "Cpin vin 0 2p\n")
+
+
+def controller(lib: str, tst: int, trim: int) -> str:
+    """etal_ctrl through d_cosim, its bench inputs, and the kit buffers on its outputs."""
+    bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
+    lines = [
+        "* -- bench clock (12.8 MHz, 1 ns edges) and reset; tst and trim held",
+        "Vclk pclk 0 PULSE(0 {vddd} 0 1n 1n 38.0625n 78.125n)",
+        f"Vrst prst 0 PWL(0 0 {T_RST:.6g} 0 {T_RST + 1e-9:.6g} {{vddd}})",
+        f"Vtst ptst 0 {{{tst}*vddd}}",
+    ] + [f"Vtr{3 - k} ptr{3 - k} 0 {{{b}*vddd}}" for k, b in enumerate(bits)] + [
+        "Xlcmp ncmp cmp vddd 0 sg13g2_inv_1",
+        "aadc [pclk prst ptst ptr3 ptr2 ptr1 ptr0 cmp] [dclk drst dtst dt3 dt2 dt1 dt0 dcmp] abr",
+        ".model abr adc_bridge in_low={0.4*vddd} in_high={0.6*vddd}",
+        "adut [dclk drst dtst dt3 dt2 dt1 dt0 dcmp]",
+        "+ [dsmp drrst dtsto do3 do2 do1 do0 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc] ctrl",
+        f".model ctrl d_cosim simulation=\"{lib}\"",
+        "adacc [dsmp drrst dtsto do3 do2 do1 do0] [bsmp brrst btst bt3 bt2 bt1 bt0] dbr",
+        ".model dbr dac_bridge out_low=0 out_high={vddd}",
+        "Xb0 smp bsmp vddd 0 sg13g2_buf_1",
+        "Xb1 rrst brrst vddd 0 sg13g2_buf_1",
+        "Xb2 tst btst vddd 0 sg13g2_buf_1",
+        "Xb3 t3 bt3 vddd 0 sg13g2_buf_1",
+        "Xb4 t2 bt2 vddd 0 sg13g2_buf_1",
+        "Xb5 t1 bt1 vddd 0 sg13g2_buf_1",
+        "Xb6 t0 bt0 vddd 0 sg13g2_buf_1",
+        "adacr [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 eoc] rbr",
+        ".model rbr dac_bridge out_low=0 out_high=1",
+        "Bcode code 0 V = 512*v(c9)+256*v(c8)+128*v(c7)+64*v(c6)+32*v(c5)+16*v(c4)+8*v(c3)"
+        "+4*v(c2)+2*v(c1)+v(c0)",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
+
+
+def run_ngspice(folder: str, deck_name: str, deck: str, may_fail: tuple[str, ...] = (),
+                timeout_s: float | None = None) -> dict:
+    """Write and run one deck in its own folder; returns the 'name = number' lines it printed.
+    Raises BenchError when ngspice fails or reports an error. A failed measure is an error
+    unless its name is in may_fail (a crossing that may not come); such a name is then simply
+    missing from the result."""
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    path = os.path.join(folder, deck_name)
+    with open(path, "w") as fh:
+        fh.write(deck)
+    log = os.path.join(folder, deck_name.rsplit(".", 1)[0] + ".log")
+    with open(log, "w") as fh:
+        r = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=fh,
+                           stderr=subprocess.STDOUT, timeout=timeout_s)
+    with open(log) as fh:
+        text = fh.read()
+    if r.returncode != 0:
+        raise BenchError(f"ngspice exited with {r.returncode} on {path}; see {log}")
+    allowed = tuple(f"measure  {m}  " for m in may_fail) + tuple(f"meas tran {m} " for m in may_fail)
+    for line in text.splitlines():
+        low = line.lower()
+        if not any(b in low for b in ("error", "fatal", "aborted", "timestep too small")):
+            continue
+        if any(a.lower() in low for a in allowed):
+            continue
+        raise BenchError(f"ngspice reported '{line.strip()}' on {path}; see {log}")
+    vals = {}
+    for line in text.splitlines():
+        m = _MEAS.match(line)
+        if m:
+            vals[m.group(1).lower()] = float(m.group(2))
+    return vals
+
+
+def need(vals: dict, name: str, where: str) -> float:
+    if name not in vals:
+        raise BenchError(f"{where}: the measure '{name}' did not succeed")
+    return vals[name]
+
+
+def fail(msg: str) -> None:
+    print(f"error: {msg}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""etal drift: slope drift at a fixed trim; a chip trimmed once at 27 C and 3.3 V.
+
+How: the trim search of the conv bench (the ramp in the channel, lowest code whose ramp reaches
+2.6 V within 1040 clocks of its release) runs at this corner's process and passives but at
+27 C, VDDA 3.3 V and VDDD 1.2 V: the header's .temp and the vdd / vddd parameters are set so for
+those runs, and nothing else of the header changes. That code is kept. Then, at the corner's
+own temperature and supplies, the same ramp run gives the clocks to 2.6 V (slope_drift_pct: the
+change of ramp time against the trim conditions, positive when the ramp is slower;
+slope_drift_abs_pct its size), and one
+conversion frame of 2.5 V with the controller acting gives code_2v5 (DR-2: 1015 or less, so
+that the top of the range is not lost on a chip that is not trimmed again).
+"""
+from __future__ import annotations
+
+import os
+import re
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from channel import BenchError, build_controller, env, header_text  # noqa: E402
+import conv  # noqa: E402
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+TRIM_VDDD = 1.2
+
+
+def at_trim_conditions(header: str) -> str:
+    """The corner's header with temperature and supplies set to the trim conditions."""
+    out, n = re.subn(r"(?m)^\.temp\s+\S+", f".temp {TRIM_TEMP:g}", header)
+    if n != 1:
+        raise BenchError(f"header: expected one .temp line, found {n}")
+    out, n = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={TRIM_VDD:g}", out)
+    if n != 1:
+        raise BenchError(f"header: expected one '.param vdd=' line, found {n}")
+    out, n = re.subn(r"(?m)^\.param\s+vddd\s*=\s*\S+", f".param vddd={TRIM_VDDD:g}", out)
+    if n != 1:
+        raise BenchError(f"header: expected one '.param vddd=' line, found {n}")
+    return out
+
+
+def main() -> int:
+    folder = env("SIGNOFF_DIR")
+    header = header_text()
+    trim_header = at_trim_conditions(header)
+    ctrl_lib = build_controller(folder, ROOT)
+
+    trim, seen = conv.trim_search(os.path.join(folder, "at_trim"), trim_header)
+    for k in sorted(seen):
+        print(f"# at 27 C, 3.3 V: trim {k} reaches {conv.V_TOP} V in {seen[k]:.1f} clocks")
+    if seen[trim] > conv.TRIM_LIMIT_CLOCKS:
+        raise BenchError("no trim code reaches 2.6 V in time at the trim conditions")
+    here = conv.ramp_clocks(os.path.join(folder, "at_corner"), header, trim)
+    print(f"trim_code = {trim}")
+    print(f"clocks_at_trim = {seen[trim]:.2f}")
+    if here == float("inf"):
+        print("# at this corner the ramp never reaches 2.6 V in the run")
+        raise BenchError("the ramp at the kept trim did not reach 2.6 V in its window")
+    print(f"clocks_here = {here:.2f}")
+    drift = 100.0 * (here / seen[trim] - 1.0)
+    print(f"slope_drift_pct = {drift:.3f}")
+    print(f"slope_drift_abs_pct = {abs(drift):.3f}")
+    fr = conv.run_frame(folder, header, ctrl_lib, trim, "2.5V", "2.5", 0)
+    print(f"code_2v5 = {int(fr['code'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as exc:
+        print(f"drift: {exc}", file=sys.stderr)
+        sys.exit(1)

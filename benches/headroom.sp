@@ -1,0 +1,78 @@
+etal headroom: ramp, buffer and comparator stay linear up to 2.73 V (the top code at +5 % gain)
+* How: code 1023 comes about 1040 counts after the ramp's release; at the trim's top gain
+* (+5 %) that is 1040 x 2.490 mV x 1.05 = 2.72 V, which the 1024-code histogram reaches. At
+* the slow corner (VDDA 3.0 V, 0 C) that leaves 0.27 V across the ramp's cascoded source.
+* 1. etal_ramp at trim 15 (its highest current) from a 1 uA bias, released from reset: the
+*    line through its crossings of 0.5 and 2.0 V predicts when it reaches 2.6 and 2.73 V;
+*    the ramp's shortfall there, in LSB, is its bow (budget 0.10 LSB, architecture "Linearity").
+* 2. etal_buf as the unity-gain follower it is (its sampler tracking onto C_H, 50 fF of
+*    comparator input), a DC sweep 2.3 to 2.8 V: the change of its error from 2.5 to 2.73 V.
+* 3. etal_cmp on the channel's 31.9 mV/us ramp (through 1 kOhm) against a held level (10 kOhm
+*    onto 4 pF) at 2.5 and 2.73 V: the change of its delay (budget 12 ns over CM, DR-6).
+* Bias currents here are bench sources of the nominal values (etal_bias gives 0.98 to 1.03 uA
+*    and 4.9 to 5.2 uA over the corners).
+.param lev=2.5
+Vdd vdda 0 {vdd}
+* -- 1. ramp
+Iibr ibr 0 1u
+Vrr rrst_h 0 pwl(0 {vdd} 3u {vdd} 3.005u 0)
+Vrrb rrst_hb 0 pwl(0 0 3u 0 3.005u {vdd})
+Xramp vdda 0 rout bal rrst_h rrst_hb vdda vdda vdda vdda ibr etal_ramp
+Vbal bal 0 1.3
+Cload rout 0 0.2p
+* -- 2. buffer
+Iibb ibb 0 5u
+Vin inp 0 2.5
+Xbuf vdda 0 inp bout bout ibb etal_buf
+Xsmp vdda 0 bout vh vdda 0 etal_smp
+Cbl bout 0 50f
+* -- 3. comparator
+Iibc ibc 0 5u
+Vlev levs 0 {lev}
+Rh levs inn 10k
+Ch inn 0 4p
+Vr ramps 0 pwl(0 {lev-0.15} 10u {lev-0.15+0.319})
+Rr ramps cinp 1k
+Xcmp vdda 0 cinp inn cout ibc etal_cmp
+Ccl cout 0 10f
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+* -- 1. ramp at trim 15, 95 us (each analysis makes a new plot: figures are printed at once)
+tran 20n 95u 0 50n
+meas tran t05 when v(xramp.cr)=0.5 rise=1
+meas tran t20 when v(xramp.cr)=2.0 rise=1
+meas tran t26 when v(xramp.cr)=2.6 rise=1
+meas tran t273 when v(xramp.cr)=2.73 rise=1
+let slope = 1.5/(t20 - t05)
+let ramp_slope_mv_us = slope/1e3
+let ramp_bow_2v6_lsb = abs(slope*(t26 - t05) - 2.1)/2.490e-3
+let ramp_bow_2v73_lsb = abs(slope*(t273 - t05) - 2.23)/2.490e-3
+echo "ramp_slope_mv_us = $&ramp_slope_mv_us"
+echo "ramp_bow_2v6_lsb = $&ramp_bow_2v6_lsb"
+echo "ramp_bow_2v73_lsb = $&ramp_bow_2v73_lsb"
+* -- 2. buffer follower error
+dc vin 2.3 2.8 0.01
+let berr = v(bout) - v(inp)
+meas dc e25 find berr at=2.5
+meas dc e273 find berr at=2.73
+let buf_err_change_lsb = abs(e273 - e25)/2.490e-3
+echo "buf_err_change_lsb = $&buf_err_change_lsb"
+* -- 3. comparator delay at 2.5 and 2.73 V
+alterparam lev = 2.5
+reset
+tran 1n 5.2u 0 5n
+meas tran c25 when v(cout)=1.5 rise=1
+let d25 = (c25 - 0.15/31.9e3)*1e9
+echo "cmp_delay_2v5_ns = $&d25"
+set d25s = "$&d25"
+alterparam lev = 2.73
+reset
+tran 1n 5.2u 0 5n
+meas tran c273 when v(cout)=1.5 rise=1
+let d273 = (c273 - 0.15/31.9e3)*1e9
+let dchg = abs(d273 - $d25s)
+echo "cmp_delay_2v73_ns = $&d273"
+echo "cmp_delay_change_ns = $&dchg"
+.endc
+.end
