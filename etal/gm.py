@@ -62,13 +62,33 @@ def _is_number(text):
 
 
 def _segment(t, vin, sign):
-    """Indices of the ramp segment that rises (sign=+1) or falls (sign=-1), and its slope."""
-    dv = np.gradient(vin, t)
-    smax = np.max(sign * dv)
-    if smax <= 0:
+    """Indices of the ramp that rises (sign=+1) or falls (sign=-1), and its median slope.
+
+    The ramp is the contiguous run of one slope sign that lasts longest in time; its ends,
+    where the slope is under half the median, are dropped.
+    """
+    dv = sign * np.gradient(vin, t)
+    pos = dv > 0
+    best = None
+    k = 0
+    n = len(dv)
+    while k < n:
+        if pos[k]:
+            j = k
+            while j + 1 < n and pos[j + 1]:
+                j += 1
+            span = t[j] - t[k]
+            if best is None or span > best[0]:
+                best = (span, k, j)
+            k = j + 1
+        else:
+            k += 1
+    if best is None or best[2] - best[1] < 10:
         raise ValueError("no ramp of that direction in the data")
-    idx = np.nonzero(sign * dv > 0.9 * smax)[0]
-    return idx, float(np.median(sign * dv[idx]))
+    run = np.arange(best[1], best[2] + 1)
+    slope = float(np.median(dv[run]))
+    idx = run[dv[run] > 0.5 * slope]
+    return idx, slope
 
 
 def gm_from_ramp(t, vin, vout, cc, lo=0.1, hi=2.5, step=0.01):
@@ -88,6 +108,11 @@ def gm_from_ramp(t, vin, vout, cc, lo=0.1, hi=2.5, step=0.01):
         raise ValueError("t, vin, vout must be 1-D arrays of one length")
     if cc <= 0:
         raise ValueError("C_c must be positive")
+    dt = np.diff(t)
+    if np.any(dt < 0):
+        raise ValueError("time runs backwards in the ramp record")
+    keep = np.concatenate([[True], dt > 0])   # drop repeated time points
+    t, vin, vout = t[keep], vin[keep], vout[keep]
     npts = int(round((hi - lo) / step)) + 1
     vcm = lo + step * np.arange(npts)
     err = vin - vout

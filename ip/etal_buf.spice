@@ -2,7 +2,7 @@
 * Ports: vdda vssa (3.0 to 3.6 V rail); inp (the input, 0.1 to 2.5 V); inn (feedback, tied to
 *        out at the top level); out (drives etal_smp with C_H = 4 pF and the comparator's input
 *        through the ramp block's balance switch); ib (bias: etal_bias sinks 5 uA from this pin).
-* Budget: about 65 uA from VDDA at typical (100 uA allowed); serves gm_ratio,
+* Budget: 74 to 82 uA from VDDA at typical, 5 uA bias included (100 uA allowed); serves gm_ratio,
 *         gm_ratio_mismatch and phase_margin, and the 120 uV noise share on C_H.
 * Constant gm (Hogervorst 1994): complementary pairs with tail current It = 2.5 uA each. Near a
 * rail one pair turns off; a current switch steals its tail before the tail source leaves
@@ -15,48 +15,48 @@
 * --   IC near 3, Vsd,sat about 0.15 V so the tails keep saturation 0.25 V below vdda)
 XMB ib ib vdda vdda sg13_hv_pmos w=80u l=2u ng=2 as=27.2p ad=27.2p ps=161.36u pd=161.36u
 XMB1 nb ib vdda vdda sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-* -- NMOS unit diode (w=16u l=2u, 0.31 uA/sq: IC near 2, Vds,sat about 0.12 V)
-XMNB nb nb vssa vssa sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* -- NMOS unit diode (w=32u l=2u, 0.16 uA/sq: Vds,sat about 0.12 V at typical)
+XMNB nb nb vssa vssa sg13_hv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 * -- tail sources, It = 2.5 uA each
 XMPT ptail ib vdda vdda sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMNT ntail nb vssa vssa sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* -- PMOS input pair in its own n-well (bulk on ptail: no body effect). (W/L)p = 4 = 3.25 x (W/L)n,
-* --   the measured un/up at equal gm/Id; 1.25 uA per device is 0.31 uA/sq, IC near 10;
-* --   100 um2 of gate per device for offset matching
-XMP1 fnr inp ptail ptail sg13_hv_pmos w=20u l=5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-XMP2 fnl inn ptail ptail sg13_hv_pmos w=20u l=5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-* -- NMOS input pair: W/L = 1.23 at 1.25 uA is 1.0 uA/sq, IC near 10; 208 um2 of gate per device
-XMN1 fpr inp ntail vssa sg13_hv_nmos w=16u l=13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-XMN2 fpl inn ntail vssa sg13_hv_nmos w=16u l=13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+XMNT ntail nb vssa vssa sg13_hv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* -- PMOS input pair in its own n-well (bulk on ptail: no body effect). (W/L)p = 2.5 = 5 x (W/L)n:
+* --   at 1.3 V, typical, both pairs then sit at the same gm/Id (8.1 /V, op); 1.25 uA per device
+* --   is 0.5 uA/sq; 160 um2 of gate per device for offset matching (DR-4: 100 um2 at least)
+XMP1 fnr inp ptail ptail sg13_hv_pmos w=20u l=8u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMP2 fnl inn ptail ptail sg13_hv_pmos w=20u l=8u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* -- NMOS input pair: W/L = 0.5 at 1.25 uA is 2.5 uA/sq; 200 um2 of gate per device (DR-4)
+XMN1 fpr inp ntail vssa sg13_hv_nmos w=10u l=20u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMN2 fpl inn ntail vssa sg13_hv_nmos w=10u l=20u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * -- PMOS pair's current switch (same density at It as a pair device at It/2): at high CM it takes
 * --   the PMOS tail into the 1:3 NMOS mirror, which adds 3 It to the NMOS tail
-XMSP nsw vrefp ptail ptail sg13_hv_pmos w=40u l=5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
-XMNM1 nsw nsw vssa vssa sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMNM3 ntail nsw vssa vssa sg13_hv_nmos w=48u l=2u ng=3 as=16.32p ad=16.32p ps=98.04u pd=98.04u
+XMSP nsw vrefp ptail ptail sg13_hv_pmos w=40u l=8u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
+XMNM1 nsw nsw vssa vssa sg13_hv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMNM3 ntail nsw vssa vssa sg13_hv_nmos w=96u l=2u ng=3 as=32.64p ad=32.64p ps=194.04u pd=194.04u
 * -- NMOS pair's current switch: at low CM it takes the NMOS tail into the 1:3 PMOS mirror,
 * --   which adds 3 It to the PMOS tail
-XMSN psw vrefn ntail vssa sg13_hv_nmos w=32u l=13u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u
+XMSN psw vrefn ntail vssa sg13_hv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XMPM1 psw psw vdda vdda sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMPM3 ptail psw vdda vdda sg13_hv_pmos w=120u l=2u ng=3 as=40.8p ad=40.8p ps=242.04u pd=242.04u
 * -- replica Vgs stacks for the switch gates: vrefp = vdda - I R - |Vgs(switch copy, It)|, so that
 * --   with the whole tail in the switch ptail sits I R = 0.25 V below vdda (tail still saturated);
 * --   vrefn = Vgs(switch copy, It, bulk on vssa like the pair) + I R, ntail then 0.25 V above vssa
 XRP vdda xp vssa rppd w=0.5u l=190u b=0
-XMRP vrefp vrefp xp xp sg13_hv_pmos w=40u l=5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
-XMRPS vrefp nb vssa vssa sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMRP vrefp vrefp xp xp sg13_hv_pmos w=40u l=8u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
+XMRPS vrefp nb vssa vssa sg13_hv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XMRNS vrefn ib vdda vdda sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMRN vrefn vrefn xn vssa sg13_hv_nmos w=32u l=13u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u
+XMRN vrefn vrefn xn vssa sg13_hv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XRN xn vssa vssa rppd w=0.5u l=190u b=0
-* -- cascode biases: a long diode at high density (5 and 12.5 uA/sq) leaves about 0.35 V across
+* -- cascode biases: a long diode at high density (12.5 and 20 uA/sq) leaves about 0.35 V across
 * --   the folded cascode's current sources and sinks
-XMCPB vcp vcp vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCPS vcp nb vssa vssa sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMCPB vcp vcp vdda vdda sg13_hv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCPS vcp nb vssa vssa sg13_hv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XMCNS vcn ib vdda vdda sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMCNB vcn vcn vssa vssa sg13_hv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCNB vcn vcn vssa vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * -- gate bias of the top current sources (0.5 uA/sq: Vsd,sat near 0.2 V, lower gm than the
 * --   tail units, for noise)
 XMTB pbt pbt vdda vdda sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMTBS pbt nb vssa vssa sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMTBS pbt nb vssa vssa sg13_hv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 * -- folded-cascode summing: 15 uA top sources take the NMOS pair's drains (up to 10 uA at slew),
 * --   the bottom wide-swing cascode mirror takes the PMOS pair's; o1 is the high-gain node
 XMP3 fpl pbt vdda vdda sg13_hv_pmos w=60u l=2u ng=6 as=20.4p ad=20.4p ps=124.08u pd=124.08u
@@ -65,12 +65,12 @@ XMPC3 d1 vcp fpl vdda sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=
 XMPC4 o1 vcp fpr vdda sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 XMNC3 d1 vcn fnl vssa sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 XMNC4 o1 vcn fnr vssa sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XMN3 fnl d1 vssa vssa sg13_hv_nmos w=8u l=4u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XMN4 fnr d1 vssa vssa sg13_hv_nmos w=8u l=4u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-* -- class-A output: PMOS common source (15 uA, 0.3 uA/sq, gm near 0.2 mS, pole gm/C_H near
-* --   7 MHz), NMOS sink of 6 units (w=96u: Vds,sat near 0.1 V, so out reaches 0.1 V)
-XMO out o1 vdda vdda sg13_hv_pmos w=50u l=1u ng=10 as=17p ad=17p ps=106.8u pd=106.8u
-XMOS out nb vssa vssa sg13_hv_nmos w=96u l=2u ng=6 as=32.64p ad=32.64p ps=196.08u pd=196.08u
+XMN3 fnl d1 vssa vssa sg13_hv_nmos w=32u l=4u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u
+XMN4 fnr d1 vssa vssa sg13_hv_nmos w=32u l=4u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u
+* -- class-A output: PMOS common source (15 to 17 uA, 0.6 uA/sq, gm near 0.14 mS, pole gm/C_H
+* --   near 5.5 MHz), NMOS sink of 6 units (w=192u: Vds,sat near 0.12 V, so out reaches 0.1 V)
+XMO out o1 vdda vdda sg13_hv_pmos w=25u l=1u ng=5 as=8.5p ad=8.5p ps=53.4u pd=53.4u
+XMOS out nb vssa vssa sg13_hv_nmos w=192u l=2u ng=6 as=65.28p ad=65.28p ps=388.08u pd=388.08u
 * -- Miller compensation: C_c = 5.5 pF (60.5 um square of cap_cmim) sets GBW = gm1 / (2 pi C_c);
 * --   rppd nulling resistor R_z = 6.7 kOhm, near 1/gm of the output device, removes the
 * --   right-half-plane zero

@@ -2,7 +2,8 @@
 * Ports: vdda vssa (3.0 to 3.6 V rail), inp (ramp, + input, 0 to 2.75 V), inn (held input vhold,
 *        - input, 0 to 3.1 V), out (3.3 V rail-to-rail, to etal_lsd), ib (bias: etal_bias sinks
 *        5 uA from this pin). Inputs are gates only: no DC current from C_R or C_H.
-* Budget: about 52 uA from VDDA (60 uA allowed); delay 60 ns or less on the 31.9 mV/us ramp
+* Budget: 57 uA from VDDA at typical (60 uA allowed; 42 to 70 uA over the corners and the
+*         crossings, biased by etal_bias); delay 60 ns or less on the 31.9 mV/us ramp
 *         (DR-6), input noise 60 uV rms (DR-8), input devices 200 um2 NMOS / 100 um2 PMOS (DR-4).
 * Chain: NMOS + PMOS pairs -> folded summing stage loaded by R_L (gain about 50, linear over
 *        +-10 mV so it never saturates near the crossing) -> differential gain stage (PMOS pair,
@@ -24,8 +25,10 @@ XMPP vcp vcp vdda vdda sg13_hv_pmos w=1u l=6u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.
 XMN0 tn vbn vssa vssa sg13_hv_nmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 XMN1 f1 inp tn vssa sg13_hv_nmos w=200u l=1u ng=10 as=60p ad=60p ps=400.6u pd=400.6u
 XMN2 f2 inn tn vssa sg13_hv_nmos w=200u l=1u ng=10 as=60p ad=60p ps=400.6u pd=400.6u
-* -- PMOS input pair: 100 um2 each (DR-4), tail 8 uA
-XMP0 tp ib vdda vdda sg13_hv_pmos w=16u l=2u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+* -- PMOS input pair: 100 um2 each (DR-4), tail 10 uA (2 x ib): below about 0.5 V it is alone
+* --   and the delay is longest there; 10 uA rather than 8 takes 2.5 ns off the worst delay at
+* --   ff, 85 C, VDDA 3.0 V (58.8 to 56.3 ns)
+XMP0 tp ib vdda vdda sg13_hv_pmos w=20u l=2u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
 XMP1 g1 inp tp vdda sg13_hv_pmos w=100u l=1u ng=10 as=30p ad=30p ps=200.6u pd=200.6u
 XMP2 g2 inn tp vdda sg13_hv_pmos w=100u l=1u ng=10 as=30p ad=30p ps=200.6u pd=200.6u
 * -- summing stage: top sources 10 uA each (more than the NMOS tail, so a cascode never starves)
@@ -58,6 +61,14 @@ XMP11 s1 ib vdda vdda sg13_hv_pmos w=20u l=2u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
 XMP12 out y s1 vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMN11 out y s2 vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMN10 s2 vbn vssa vssa sg13_hv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+* -- cascode bias decoupling: 0.94 pF of cap_cmim (25 um square) from vcp to vdda and from vcn
+* --   to vssa. Without them the cascodes' gate-drain capacitance carries the output's edges onto
+* --   vcp (116 mV pp) and vcn, the folded nodes f1/f2 follow together (90 mV), and the input
+* --   devices' gate capacitance puts that on vramp and vhold unequally (vramp behind the balance
+* --   switch, vhold on C_H): balanced at 2.3 to 2.5 V the comparator oscillated at about
+* --   18 MHz. With them the bias lines move under 0.3 mV (doc/failures/302)
+XCDP vcp vdda cap_cmim w=25u l=25u
+XCDN vcn vssa cap_cmim w=25u l=25u
 * -- estimated wire loads
 C_w_o2 o2 vssa 5f
 C_w_out out vssa 5f

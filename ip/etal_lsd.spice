@@ -2,13 +2,15 @@
 * Ports: vdda (3.3 V rail), vddd (1.2 V rail), vss (common ground), in (etal_cmp out, VDDA
 *        levels; may sit near mid-rail while the comparator is balanced), out (VDDD levels, to
 *        the synchroniser flop of etal_ctrl).
-* Budget: the first inverter is current-limited: with in at mid-rail it draws about 1 uA, so
-*        over the ~18 us a frame of a balanced comparator (clocks 1260 to 215) it adds well
-*        under 1 uA to the frame average (comparator output stage + etal_lsd <= 5 uA).
+* Budget: the first inverter is current-limited: with in swept slowly through the VDDA range,
+*        both stages together peak at 1.6 to 4.5 uA (lsu bench, three corners, VDDA 3.0 / 3.6 V
+*        against VDDD 1.08 / 1.32 V), so the ~18 us a frame of a balanced comparator (clocks
+*        1260 to 215) adds at most 0.8 uA to the frame average (comparator output stage +
+*        etal_lsd <= 5 uA). No static current when in sits at a rail.
 .subckt etal_lsd vdda vddd vss in out
 * -- hv inverter on VDDA, long and narrow: W/L = 0.3u/12u (NMOS) and 0.3u/6u (PMOS) limit the
-* --   through current at mid-rail to about 1 uA; it drives only the next gate (a few fF), so
-* --   the edge still takes only ~10 ns
+* --   through current near its trip point (both stages: 1.6 to 4.5 uA peak); it drives only
+* --   the next gate (a few fF), so the delay stays 7 to 10 ns (lsu bench)
 XM1 x in vss vss sg13_hv_nmos w=0.3u l=12u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XM2 x in vdda vdda sg13_hv_pmos w=0.3u l=6u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * -- hv-gate inverter on VDDD: thick gates take the 3.3 V swing of x; the PMOS (source at
