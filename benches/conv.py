@@ -27,6 +27,9 @@ of VDDA/2 at the pin), div_mid_err_lsb (divider midpoint at the buffer input aga
 code_0v1 and code_2v5 (DR-2: 8 or more, 1015 or less), zero_reads_0, over_reads_1023 and
 rises_strictly (DR-1). A failed run, measure or check exits non-zero.
 
+A mismatch sample (the conv_linearity_mismatch row) runs the trim search and the frames of
+0.2, 1.3, 1.9 and 2.4 V only, and prints the linearity figures.
+
 Frames run in a fixed pool of WORKERS ngspice processes, one thread and one folder each.
 """
 from __future__ import annotations
@@ -48,15 +51,16 @@ WORKERS = 5
 TRIM_LIMIT_CLOCKS = 1040     # release to 2.6 V, clocks
 V_TOP = 2.6
 LEVELS = [0.0, 0.1, 0.2, 1.3, 1.9, 2.4, 2.5, 2.8]
+LIN_LEVELS = [0.2, 1.3, 1.9, 2.4]       # the endpoint fit and the judged levels
 
 # ---- trim search ------------------------------------------------------------------------------
 
 T_REL = 20e-6                # rrst released (bench control), after 18 us of tracking
 
 
-def trim_deck(header: str, trim: int) -> str:
+def trim_deck(header: str, trim: int, window: int) -> str:
     bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
-    t_stop = T_REL + (TRIM_LIMIT_CLOCKS + 60) * T_CLK
+    t_stop = T_REL + window * T_CLK
     srcs = "\n".join(f"Vtr{3 - k} ptr{3 - k} 0 {{{b}*vddd}}" for k, b in enumerate(bits))
     return f"""etal conv trim search: ramp release to {V_TOP} V at trim {trim}
 {header}
@@ -90,9 +94,11 @@ meas tran v_end find v(xadc.vramp) at={t_stop - 1e-7:.6g}
 """
 
 
-def ramp_clocks(folder: str, header: str, trim: int) -> float:
-    """Clocks from the release to the ramp reaching 2.6 V at a trim code (inf: never)."""
-    vals = run_ngspice(os.path.join(folder, f"trim_{trim:02d}"), "trim.sp", trim_deck(header, trim),
+def ramp_clocks(folder: str, header: str, trim: int, window: int = TRIM_LIMIT_CLOCKS + 60) -> float:
+    """Clocks from the release to the ramp reaching 2.6 V at a trim code (inf: not within a
+    run of `window` clocks after the release)."""
+    vals = run_ngspice(os.path.join(folder, f"trim_{trim:02d}"), "trim.sp",
+                       trim_deck(header, trim, window),
                        may_fail=("t_top",))
     t_rel = need(vals, "t_rel", f"trim {trim}")
     if "t_top" not in vals:
@@ -187,35 +193,44 @@ def main() -> int:
     print(f"trim_code = {trim}")
     print(f"trim_clocks = {seen[trim]:.2f}")
 
-    jobs = [(f"{v:.1f}V", f"{v:g}", 0) for v in LEVELS]
-    jobs.append(("half_vdda", f"{vdd / 2:.6g}", 0))
-    jobs.append(("test_mode", "0.2", 1))
+    # a mismatch sample (signoff's header names the kit's *_mismatch libraries) is judged on
+    # the linearity row alone: it runs the four levels of the endpoint fit and 1.3 / 1.9 V
+    sample = "_mismatch" in header
+    levels = LIN_LEVELS if sample else LEVELS
+    jobs = [(f"{v:.1f}V", f"{v:g}", 0) for v in levels]
+    if not sample:
+        jobs.append(("half_vdda", f"{vdd / 2:.6g}", 0))
+        jobs.append(("test_mode", "0.2", 1))
     res: dict[str, dict] = {}
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futs = {pool.submit(run_frame, folder, header, ctrl_lib, trim, n, v, t): n for n, v, t in jobs}
+        futs = {pool.submit(run_frame, folder, header, ctrl_lib, trim, n, v, t): n
+                for n, v, t in jobs}
         for f in cf.as_completed(futs):
             res[futs[f]] = f.result()
 
-    codes = {v: res[f"{v:.1f}V"]["code"] for v in LEVELS}
-    frac = {v: res[f"{v:.1f}V"]["code_frac"] for v in LEVELS if "code_frac" in res[f"{v:.1f}V"]}
+    codes = {v: res[f"{v:.1f}V"]["code"] for v in levels}
+    frac = {v: res[f"{v:.1f}V"]["code_frac"] for v in levels if "code_frac" in res[f"{v:.1f}V"]}
     for name, _, _ in jobs:
         r = res[name]
         cf_txt = f"{r['code_frac']:.3f}" if "code_frac" in r else "none"
         print(f"# {name}: code {int(r['code'])}, crossing {cf_txt} clocks after count 0, "
               f"buffer input {r['v_bin']:.5f} V, held {r['v_hold']:.5f} V")
-    for v in LEVELS:
+    for v in levels:
         tag = f"{v:.1f}".replace(".", "v")
         print(f"code_{tag} = {int(codes[v])}")
         if v in frac:
             print(f"code_frac_{tag} = {frac[v]:.4f}")
 
-    lsb = linearity.LSB_V
-    print(f"code_err_1v3_lsb = {linearity.code_error(codes[1.3], 1.3):.0f}")
-    print(f"lin_err_lsb = {linearity.lin_err(codes):.4f}")
-    for v in (0.2, 1.3, 1.9, 2.4):
+    for v in LIN_LEVELS:
         if v not in frac:
             raise BenchError(f"no comparator crossing in the count window at {v} V")
+    print(f"lin_err_lsb = {linearity.lin_err(codes):.4f}")
     print(f"lin_err_frac_lsb = {linearity.lin_err(frac):.4f}")
+    if sample:
+        print("# mismatch sample: the levels of the linearity row only")
+        return 0
+    lsb = linearity.LSB_V
+    print(f"code_err_1v3_lsb = {linearity.code_error(codes[1.3], 1.3):.0f}")
     print(f"code_err_1v3_frac_lsb = {abs(frac[1.3] - linearity.ideal_code(1.3)):.3f}")
     tst = res["test_mode"]
     half = res["half_vdda"]

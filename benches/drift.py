@@ -54,7 +54,8 @@ def main() -> int:
         print(f"# at 27 C, 3.3 V: trim {k} reaches {conv.V_TOP} V in {seen[k]:.1f} clocks")
     if seen[trim] > conv.TRIM_LIMIT_CLOCKS:
         raise BenchError("no trim code reaches 2.6 V in time at the trim conditions")
-    here = conv.ramp_clocks(os.path.join(folder, "at_corner"), header, trim)
+    # a window of 1400 clocks: a slope up to 35 % below the trimmed one is still measured
+    here = conv.ramp_clocks(os.path.join(folder, "at_corner"), header, trim, window=1400)
     print(f"trim_code = {trim}")
     print(f"clocks_at_trim = {seen[trim]:.2f}")
     if here == float("inf"):

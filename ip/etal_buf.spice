@@ -30,13 +30,28 @@ XMN1 fpr inp ntail vssa sg13_hv_nmos w=10u l=20u ng=1 as=3.4p ad=3.4p ps=20.68u 
 XMN2 fpl inn ntail vssa sg13_hv_nmos w=10u l=20u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * -- PMOS pair's current switch (same density at It as a pair device at It/2): at high CM it takes
 * --   the PMOS tail into the 1:3 NMOS mirror, which adds 3 It to the NMOS tail
-XMSP nsw vrefp ptail ptail sg13_hv_pmos w=40u l=8u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
+XMSP nsx vrefp ptail ptail sg13_hv_pmos w=40u l=8u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
+* -- limiter: XMLN, a copy of the mirror diode on a two-diode stack of 1.3 It (vln), passes at
+* --   most 1.3 It into the mirror. Without it the two switches and 1:3 mirrors close a loop of
+* --   gain 9: at power-up with 2.5 V in (ss, 0 C, 3.6 V) both switches came on, the NMOS tail
+* --   outgrew the 15 uA top sources, the NMOS pair's drains collapsed and the buffer held its
+* --   output at 2.93 V. In use a switch carries It at most, so the limiter sits in triode
+XMLN nsx vln nsw vssa sg13_hv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XMNM1 nsw nsw vssa vssa sg13_hv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMLNS vln ib vdda vdda sg13_hv_pmos w=52u l=2u ng=1 as=17.7p ad=17.7p ps=104.7u pd=104.7u
+XMLN2 vln vln vlm vssa sg13_hv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMLN1 vlm vlm vssa vssa sg13_hv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XMNM3 ntail nsw vssa vssa sg13_hv_nmos w=96u l=2u ng=3 as=32.64p ad=32.64p ps=194.04u pd=194.04u
 * -- NMOS pair's current switch: at low CM it takes the NMOS tail into the 1:3 PMOS mirror,
 * --   which adds 3 It to the PMOS tail
-XMSN psw vrefn ntail vssa sg13_hv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMSN psx vrefn ntail vssa sg13_hv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* -- limiter: XMLP, a copy of the mirror diode on a two-diode stack of 1.3 It (vlp), the same
+* --   for the PMOS mirror
+XMLP psx vlp psw vdda sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMPM1 psw psw vdda vdda sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMLPS vlp nb vssa vssa sg13_hv_nmos w=41.6u l=2u ng=1 as=14.1p ad=14.1p ps=84.4u pd=84.4u
+XMLP2 vlp vlp vlq vdda sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMLP1 vlq vlq vdda vdda sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMPM3 ptail psw vdda vdda sg13_hv_pmos w=120u l=2u ng=3 as=40.8p ad=40.8p ps=242.04u pd=242.04u
 * -- replica Vgs stacks for the switch gates: vrefp = vdda - I R - |Vgs(switch copy, It)|, so that
 * --   with the whole tail in the switch ptail sits I R = 0.25 V below vdda (tail still saturated);
