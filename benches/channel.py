@@ -125,17 +125,38 @@ def supplies(t_up: float = 1e-6) -> str:
             "Cpin vin 0 2p\n")
 
 
-def controller(lib: str, tst: int, trim: int) -> str:
-    """etal_ctrl through d_cosim, its bench inputs, and the kit buffers on its outputs."""
+def write_clock(path: str, t_stop: float) -> str:
+    """A 12.8 MHz clock as a d_source event file: rising at 0.5 ns + k T_CLK, falling half a
+    period later (the edges of the analog bench pulse through an adc_bridge, without its four
+    breakpoints a clock, which set the time step of a frame)."""
+    n = int(t_stop / T_CLK) + 2
+    with open(path, "w") as fh:
+        fh.write("* time clk (etal channel benches, 12.8 MHz)\n0.0 0s\n")
+        for k in range(n):
+            t = 0.5e-9 + k * T_CLK
+            fh.write(f"{t:.12e} 1s\n{t + T_CLK / 2:.12e} 0s\n")
+    return path
+
+
+def controller(lib: str, tst: int, trim: int, clock_file: str | None = None) -> str:
+    """etal_ctrl through d_cosim, its bench inputs, and the kit buffers on its outputs. The
+    clock is a bench pulse through an adc_bridge, or, with clock_file, a d_source of the same
+    edges (write_clock)."""
     bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
+    if clock_file:
+        clk = ["aclk [dclk] clksrc", f".model clksrc d_source(input_file=\"{clock_file}\")"]
+        ins = "[prst ptst ptr3 ptr2 ptr1 ptr0 cmp] [drst dtst dt3 dt2 dt1 dt0 dcmp]"
+    else:
+        clk = ["Vclk pclk 0 PULSE(0 {vddd} 0 1n 1n 38.0625n 78.125n)"]
+        ins = "[pclk prst ptst ptr3 ptr2 ptr1 ptr0 cmp] [dclk drst dtst dt3 dt2 dt1 dt0 dcmp]"
     lines = [
-        "* -- bench clock (12.8 MHz, 1 ns edges) and reset; tst and trim held",
-        "Vclk pclk 0 PULSE(0 {vddd} 0 1n 1n 38.0625n 78.125n)",
+        "* -- bench clock (12.8 MHz) and reset; tst and trim held",
+        *clk,
         f"Vrst prst 0 PWL(0 0 {T_RST:.6g} 0 {T_RST + 1e-9:.6g} {{vddd}})",
         f"Vtst ptst 0 {{{tst}*vddd}}",
     ] + [f"Vtr{3 - k} ptr{3 - k} 0 {{{b}*vddd}}" for k, b in enumerate(bits)] + [
         "Xlcmp ncmp cmp vddd 0 sg13g2_inv_1",
-        "aadc [pclk prst ptst ptr3 ptr2 ptr1 ptr0 cmp] [dclk drst dtst dt3 dt2 dt1 dt0 dcmp] abr",
+        f"aadc {ins} abr",
         ".model abr adc_bridge in_low={0.4*vddd} in_high={0.6*vddd}",
         "adut [dclk drst dtst dt3 dt2 dt1 dt0 dcmp]",
         "+ [dsmp drrst dtsto do3 do2 do1 do0 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc] ctrl",

@@ -27,6 +27,11 @@ of VDDA/2 at the pin), div_mid_err_lsb (divider midpoint at the buffer input aga
 code_0v1 and code_2v5 (DR-2: 8 or more, 1015 or less), zero_reads_0, over_reads_1023 and
 rises_strictly (DR-1). A failed run, measure or check exits non-zero.
 
+The controller's clock enters as a d_source event list (the 12.8 MHz edges): an analog pulse
+through an adc_bridge puts four breakpoints a clock into the analog time step (34 k time points
+a frame, 100 s); the events alone, with a 5 ns time-step ceiling, take 23 k points and 58 s (with
+a 10 or 20 ns ceiling the step collapsed at the ramp's reset, clock 1260).
+
 A mismatch sample (the conv_linearity_mismatch row) runs the trim search and the frames of
 0.2, 1.3, 1.9 and 2.4 V only, and prints the linearity figures.
 
@@ -44,7 +49,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from channel import (T_CLK, T0, BenchError, adc_instance, build_controller, controller,  # noqa: E402
-                     env, header_text, includes, need, run_ngspice, supplies)
+                     env, header_text, includes, need, run_ngspice, supplies, write_clock)
 from etal import linearity  # noqa: E402
 
 WORKERS = 5
@@ -126,9 +131,11 @@ def trim_search(folder: str, header: str) -> tuple[int, dict[int, float]]:
 
 # ---- frames -----------------------------------------------------------------------------------
 
-def frame_deck(header: str, ctrl_lib: str, trim: int, vin: str, tst: int, label: str) -> str:
+def frame_deck(header: str, ctrl_lib: str, trim: int, vin: str, tst: int, label: str,
+               clock_file: str) -> str:
     t_code = T0 + 1262 * T_CLK
     t_stop = t_code + 0.2e-6
+    write_clock(clock_file, t_stop)
     t_rel = T0 + 216 * T_CLK
     t_trk = T0 + 199.5 * T_CLK          # last half clock of tracking
     return f"""etal conv frame: {label}
@@ -136,11 +143,11 @@ def frame_deck(header: str, ctrl_lib: str, trim: int, vin: str, tst: int, label:
 {includes(ROOT)}
 {adc_instance()}{supplies()}
 Vin vin_s 0 pwl(0 0 1u {vin})
-{controller(ctrl_lib, tst, trim)}
+{controller(ctrl_lib, tst, trim, clock_file)}
 .save v(code) v(xadc.cmp_h) v(xadc.bin) v(xadc.vhold) v(vdda) v(vin) v(rrst) v(smp) v(vddd)
 .control
 set num_threads=1
-tran 10n {t_stop:.6g} 0 20n uic
+tran 5n {t_stop:.6g} 0 5n uic
 meas tran vdda_v find v(vdda) at={t_trk:.6g}
 meas tran vddd_v find v(vddd) at={t_trk:.6g}
 let hd = vddd_v/2
@@ -158,8 +165,11 @@ meas tran t_x when v(xadc.cmp_h)=ha rise=1 from={t_rel + 10 * T_CLK:.6g}
 
 
 def run_frame(folder: str, header: str, ctrl_lib: str, trim: int, name: str, vin: str, tst: int) -> dict:
-    vals = run_ngspice(os.path.join(folder, f"frame_{name}"), "frame.sp",
-                       frame_deck(header, ctrl_lib, trim, vin, tst, name), may_fail=("t_x",))
+    run_dir = os.path.join(folder, f"frame_{name}")
+    os.makedirs(run_dir, exist_ok=True)
+    vals = run_ngspice(run_dir, "frame.sp",
+                       frame_deck(header, ctrl_lib, trim, vin, tst, name,
+                                  os.path.join(run_dir, "clock.txt")), may_fail=("t_x",))
     for k in ("vdda_v", "code", "v_bin", "v_hold", "t_smp_f", "t_rrst_f", "t_rrst_r"):
         need(vals, k, f"frame {name}")
     # the controller's own frame, read on its buffered outputs: the ramp runs 1044 clocks
