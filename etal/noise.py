@@ -17,10 +17,25 @@ with the sources
         vn^2 = integral_{f_lo}^{inf} S_I(f) * sin^2(pi f T) / (pi f C_R)^2 df,
 
     which for white S_I is S_I * T / (2 C_R^2) (the variance of the integral of white noise).
+
+As the noise bench's post (benches/noise.sp writes the tables in $SIGNOFF_DIR):
+
+    python3 -m etal.noise [--levels 0.1,1.3,2.5] [--temp C] [--window 80e-6]
+
+reads, for each level K, noise_hold_K.txt (f, S_tot, S_switch, gain vin->vhold),
+noise_cmp_K.txt (f, S_out, gain inp->out) and noise_ramp_K.txt (f, S_I); then caps.txt
+(c_hold = F, c_ramp = F) and rppd.txt (f, |Z|, S_v of a lone rppd). The temperature is
+$SIGNOFF_TEMP unless --temp gives it. It prints vn_uv (the worst level's RSS), the level, each
+line there and the capacitances, and exits non-zero on a missing, short or garbled table, or
+on an operating point that is not the channel's (gain vin->vhold not 1, comparator gain under
+10, a silent rppd).
 """
 from __future__ import annotations
 
 import math
+import os
+import re
+import sys
 from typing import Iterable, Sequence
 
 import numpy as np
@@ -93,3 +108,231 @@ def noise_sum_uv(lines: Iterable[tuple[str, float]],
     if missing:
         raise ValueError(f"noise sources not counted: {', '.join(missing)}")
     return math.sqrt(sum(v * v for v in seen.values()))
+
+
+def read_spectrum(path: str, ncols: int) -> np.ndarray:
+    """Read a wrdata table (one header line of names, then rows of `ncols` numbers, the first
+    a strictly rising positive frequency). Raises ValueError when the file is missing, short,
+    garbled or not finite."""
+    try:
+        with open(path) as fh:
+            lines = [ln.split() for ln in fh.read().splitlines() if ln.strip()]
+    except OSError as e:
+        raise ValueError(f"cannot read {path}: {e}") from None
+    if lines and not _is_number(lines[0][0]):
+        lines = lines[1:]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: too few rows")
+    rows = []
+    for n, fields in enumerate(lines, 2):
+        if len(fields) != ncols:
+            raise ValueError(f"{path}:{n}: expected {ncols} columns, got {len(fields)}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{n}: unparsed line {' '.join(fields)!r}") from None
+    d = np.array(rows)
+    if not np.all(np.isfinite(d)):
+        raise ValueError(f"{path}: a value is not finite")
+    if np.any(d[:, 0] <= 0) or np.any(np.diff(d[:, 0]) <= 0):
+        raise ValueError(f"{path}: the frequency column must be positive and rise strictly")
+    return d
+
+
+def _is_number(text: str) -> bool:
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_caps(path: str) -> tuple[float, float]:
+    """(c_hold, c_ramp) in farads from lines `c_hold = X` and `c_ramp = X` (ngspice print)."""
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise ValueError(f"cannot read {path}: {e}") from None
+    out = []
+    for name in ("c_hold", "c_ramp"):
+        m = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if not m:
+            raise ValueError(f"{path}: no line {name} = value")
+        try:
+            v = float(m.group(1))
+        except ValueError:
+            raise ValueError(f"{path}: {name} is not a number: {m.group(1)!r}") from None
+        if not (math.isfinite(v) and v > 0):
+            raise ValueError(f"{path}: {name} must be positive: {v!r}")
+        out.append(v)
+    return out[0], out[1]
+
+
+def integrate_psd(f: Sequence[float], s: Sequence[float], f_lo: float = 1.0) -> float:
+    """integral of a one-sided density s (unit^2/Hz) over f from f_lo to the table's top
+    (trapezoids in f). The table must start at or below f_lo; s must be >= 0 and finite."""
+    f = np.asarray(f, float)
+    s = np.asarray(s, float)
+    if f.ndim != 1 or f.shape != s.shape or f.size < 2:
+        raise ValueError("f and s must be equal-length 1-D tables of two points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
+        raise ValueError("f or s holds a value that is not finite")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("f must be positive and rise strictly")
+    if np.any(s < 0):
+        raise ValueError("a noise density is negative")
+    if f[0] > f_lo:
+        raise ValueError(f"the table starts at {f[0]} Hz, above the lower limit {f_lo} Hz")
+    keep = f >= f_lo
+    fk, sk = f[keep], s[keep]
+    return float(np.sum(0.5 * (sk[1:] + sk[:-1]) * np.diff(fk)))
+
+
+def last_pole_hz(f: Sequence[float], gain: Sequence[float]) -> float:
+    """The -3 dB frequency of a low-pass gain table: the first f where |gain| falls below
+    |gain(f[0])| / sqrt(2) (log interpolation). Raises ValueError when it never falls."""
+    f = np.asarray(f, float)
+    g = np.abs(np.asarray(gain, float))
+    th = g[0] / math.sqrt(2)
+    idx = np.nonzero(g < th)[0]
+    if idx.size == 0 or idx[0] == 0:
+        raise ValueError("the gain never falls 3 dB within the table")
+    k = idx[0]
+    x0, x1 = math.log(f[k - 1]), math.log(f[k])
+    y0, y1 = g[k - 1], g[k]
+    return float(math.exp(x0 + (th - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def hold_noise_uv(f: Sequence[float], s_tot: Sequence[float], s_switch: Sequence[float],
+                  gain: Sequence[float], f_lo: float = 1.0, tail_max: float = 0.03) -> float:
+    """Buffer and bias noise sampled on C_H (uV rms, referred to the input through the gain at
+    f_lo): the .noise total at the hold node less the sampler switch's own spectrum (its kT/C
+    is a line of its own), integrated from f_lo to the table's top, which must lie at 10x the
+    last pole or more and leave under `tail_max` of the variance in its last decade (3 % of
+    the variance is 1.5 % of the rms; one pole at 1/500 of the top leaves 1.1 %)."""
+    f = np.asarray(f, float)
+    tot = np.asarray(s_tot, float)
+    sw = np.asarray(s_switch, float)
+    if tot.shape != f.shape or sw.shape != f.shape:
+        raise ValueError("the hold-node tables differ in length")
+    if np.any(sw > tot * (1 + 1e-9) + 1e-40):
+        raise ValueError("the switch's spectrum exceeds the total at the hold node")
+    s = np.clip(tot - sw, 0.0, None)
+    g0 = abs(float(np.asarray(gain, float)[0]))
+    if not g0 > 0:
+        raise ValueError("the gain to the hold node is zero")
+    top = last_pole_hz(f, gain)
+    if f[-1] < 10 * top:
+        raise ValueError(f"the table stops at {f[-1]:.3g} Hz, under 10x the last pole {top:.3g} Hz")
+    v2 = integrate_psd(f, s, f_lo)
+    if v2 > 0 and integrate_psd(f, np.where(f >= f[-1] / 10, s, 0.0), f_lo) > tail_max * v2:
+        raise ValueError("the hold-node noise has not converged by the table's top")
+    return math.sqrt(v2) / g0 * 1e6
+
+
+def comparator_noise_uv(f: Sequence[float], s_out: Sequence[float], gain: Sequence[float],
+                        f_lo: float = 1.0, tail_max: float = 0.03) -> float:
+    """Comparator noise referred to its input (uV rms): the output noise integrated from f_lo
+    over the comparator's own bandwidth, divided by its gain at f_lo,
+        vn = sqrt(integral S_out df) / |A(f_lo)|,
+    the table's last decade holding under `tail_max` of the variance."""
+    f = np.asarray(f, float)
+    s = np.asarray(s_out, float)
+    g = np.abs(np.asarray(gain, float))
+    if g.shape != f.shape or s.shape != f.shape:
+        raise ValueError("the comparator tables differ in length")
+    if not g[0] > 0:
+        raise ValueError("the comparator's gain is zero")
+    v2 = integrate_psd(f, s, f_lo)
+    if v2 > 0 and integrate_psd(f, np.where(f >= f[-1] / 10, s, 0.0), f_lo) > tail_max * v2:
+        raise ValueError("the comparator's output noise has not converged by the table's top")
+    return math.sqrt(v2) / g[0] * 1e6
+
+
+def rppd_noise_ratio(z: Sequence[float], s_v: Sequence[float], temp_c: float) -> float:
+    """Median over the table of S_v / (4 k T |Z|): 1 for a resistor that makes its thermal
+    noise in .noise, 0 for a silent one."""
+    z = np.asarray(z, float)
+    s = np.asarray(s_v, float)
+    if z.shape != s.shape or z.size < 1 or np.any(z <= 0):
+        raise ValueError("bad rppd table")
+    t = temp_c + 273.15
+    return float(np.median(s / (4 * K_BOLTZMANN * t * z)))
+
+
+def worst_level(per_level: dict[float, Sequence[tuple[str, float]]]) -> tuple[float, float]:
+    """(level, vn_uv) of the level whose RSS of lines is largest; each level's lines must
+    count every source once (noise_sum_uv)."""
+    if not per_level:
+        raise ValueError("no level to judge")
+    best = None
+    for lv, lines in per_level.items():
+        v = noise_sum_uv(lines)
+        if best is None or v > best[1]:
+            best = (lv, v)
+    return best
+
+
+def _level_lines(run_dir: str, k: int, c_hold: float, c_ramp: float, temp_c: float,
+                 t_window: float, f_lo: float):
+    j = lambda name: os.path.join(run_dir, name)  # noqa: E731
+    h = read_spectrum(j(f"noise_hold_{k}.txt"), 4)
+    g_hold = abs(h[0, 3])
+    if not 0.98 <= g_hold <= 1.02:
+        raise ValueError(f"level {k}: gain from vin to vhold is {g_hold:.4g}, not the follower's 1")
+    c = read_spectrum(j(f"noise_cmp_{k}.txt"), 3)
+    if abs(c[0, 2]) < 10:
+        raise ValueError(f"level {k}: comparator gain {abs(c[0, 2]):.3g} under 10: not balanced")
+    r = read_spectrum(j(f"noise_ramp_{k}.txt"), 2)
+    lines = [
+        ("ktc_hold", kt_over_c_uv(c_hold, temp_c)),
+        ("ktc_ramp", kt_over_c_uv(c_ramp, temp_c)),
+        ("buffer", hold_noise_uv(h[:, 0], h[:, 1], h[:, 2], h[:, 3], f_lo)),
+        ("comparator", comparator_noise_uv(c[:, 0], c[:, 1], c[:, 2], f_lo)),
+        ("ramp", window_noise_uv(r[:, 0], r[:, 1], c_ramp, t_window, f_lo)),
+    ]
+    return lines
+
+
+def main(argv: list[str]) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python3 -m etal.noise")
+    ap.add_argument("--levels", default="0.1,1.3,2.5")
+    ap.add_argument("--temp", type=float, default=None)
+    ap.add_argument("--window", type=float, default=80e-6)
+    ap.add_argument("--flo", type=float, default=1.0)
+    a = ap.parse_args(argv)
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    temp = a.temp
+    if temp is None:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise ValueError("no temperature: SIGNOFF_TEMP is not set and --temp not given")
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    levels = [float(x) for x in a.levels.split(",")]
+    rp = read_spectrum(os.path.join(run_dir, "rppd.txt"), 3)
+    ratio = rppd_noise_ratio(rp[:, 1], rp[:, 2], temp)
+    if not 0.8 <= ratio <= 1.25:
+        raise ValueError(f"rppd makes {ratio:.3g} of its 4kTR in .noise: its noise can't be trusted")
+    c_hold, c_ramp = read_caps(os.path.join(run_dir, "caps.txt"))
+    per_level = {}
+    for k, lv in enumerate(levels):
+        per_level[lv] = _level_lines(run_dir, k, c_hold, c_ramp, temp, a.window, a.flo)
+    lv, vn = worst_level(per_level)
+    print(f"vn_uv = {vn:.4g}")
+    print(f"vn_level_v = {lv:.4g}")
+    for name, v in per_level[lv]:
+        print(f"vn_{name}_uv = {v:.4g}")
+    for k, l2 in enumerate(levels):
+        print(f"vn_level{k}_uv = {noise_sum_uv(per_level[l2]):.4g}")
+    print(f"c_hold_pf = {c_hold * 1e12:.4g}")
+    print(f"c_ramp_pf = {c_ramp * 1e12:.4g}")
+    print(f"rppd_noise_ratio = {ratio:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except ValueError as e:
+        print(f"noise: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -8,25 +8,27 @@
 * the ramp slope goes as Vgs/(R1*C_R), and R1 and C_R are both kit passives. MN1 runs at its
 * zero-temperature-coefficient density (W/L = 1/8 at 2 uA, Vgs near 1.2 V), where the fall of
 * its threshold with temperature and the fall of its mobility cancel, so a trimmed ramp keeps
-* its slope: ib_ramp moves -0.7 to +1.3 % from 27 C, 3.3 V over 0 to 85 C and 3.0 to 3.6 V at
+* its slope: ib_ramp moves -0.3 to +0.5 % from 27 C, 3.3 V over 0 to 85 C and 3.0 to 3.6 V at
 * tt (rppd itself moves +0.017 %/K). At W/L = 2.5 (IC near 1) it fell 9.5 % at 85 C, 3.0 V.
 .subckt etal_bias vdda vssa ib_buf ib_cmp ib_ramp
 * -- core loop: MN1 holds its Vgs across R1; MN2 (a follower) passes I = Vgs/R1 into R1 and the
-* --   PMOS mirror MP1:MP2 returns the same I to MN1. W/L = 1u/8u at 2 uA is the temperature-
-* --   flat density (Vgs 1.20 V at 0 C, 1.21 V at 27 C, 1.22 V at 85 C); the long L also keeps
+* --   PMOS mirror MP1:MP2 returns the same I to MN1. W/L = 3u/24u at 2 uA is the temperature-
+* --   flat density (Vgs 1.180 V at 0 C, 1.182 V at 27 C, 1.190 V at 85 C); the long L also keeps
 * --   the strong-inversion output copies accurate (Vov near 0.55 V, drains 0.9 V apart)
-XMN1 nb na vssa vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMN1 nb na vssa vssa sg13_hv_nmos w=3u l=24u ng=1 as=1.0p ad=1.0p ps=6.7u pd=6.7u
 XMN2 nc nb na vssa sg13_hv_nmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 * -- R1 = 600 kOhm: Vgs(MN1) about 1.2 V over 2 uA. 284 um of rppd, 0.5 um wide, as a folded
 * --   run of 8 bends
 XR1 na vssa vssa rppd w=0.5u l=142u b=7
-* -- PMOS mirror, L = 4 um for matching; MP1 is the diode
-XMP1 nc nc vdda vdda sg13_hv_pmos w=8u l=4u ng=2 as=1.4p ad=0.8p ps=9.7u pd=4.4u
-XMP2 nb nc vdda vdda sg13_hv_pmos w=8u l=4u ng=2 as=1.4p ad=0.8p ps=9.7u pd=4.4u
-* -- outputs: copies of MN1 (same L = 8 um, strong inversion): 5 uA = 2.5 x W, 1 uA = 0.5 x W
-XMO1 ib_buf na vssa vssa sg13_hv_nmos w=2.5u l=8u ng=1 as=0.85p ad=0.85p ps=5.7u pd=5.7u
-XMO2 ib_cmp na vssa vssa sg13_hv_nmos w=2.5u l=8u ng=1 as=0.85p ad=0.85p ps=5.7u pd=5.7u
-XMO3 ib_ramp na vssa vssa sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* -- PMOS mirror, L = 12 um; MP1 is the diode. Loop devices and output copies are 9 times the
+* --   area of their first cut (3 x W, 3 x L): their flicker noise, carried by ib_ramp into the
+* --   ramp's count window, set the channel noise (681 uV at typical before, DR-8)
+XMP1 nc nc vdda vdda sg13_hv_pmos w=24u l=12u ng=2 as=4.2p ad=2.4p ps=27.7u pd=12.4u
+XMP2 nb nc vdda vdda sg13_hv_pmos w=24u l=12u ng=2 as=4.2p ad=2.4p ps=27.7u pd=12.4u
+* -- outputs: copies of MN1 (same L = 24 um, strong inversion): 5 uA = 2.5 x W, 1 uA = 0.5 x W
+XMO1 ib_buf na vssa vssa sg13_hv_nmos w=7.5u l=24u ng=1 as=2.6p ad=2.6p ps=15.7u pd=15.7u
+XMO2 ib_cmp na vssa vssa sg13_hv_nmos w=7.5u l=24u ng=1 as=2.6p ad=2.6p ps=15.7u pd=15.7u
+XMO3 ib_ramp na vssa vssa sg13_hv_nmos w=1.5u l=24u ng=1 as=0.5p ad=0.5p ps=3.7u pd=3.7u
 * -- start-up: MS1 (weak, always on, W/L = 0.0015, about 0.15 uA) pulls ns up while the loop
 * --   is dead; MS3 then passes current from the PMOS diode nc into R1, na rises and the loop
 * --   starts. MS3 ends on na, not vssa, so it can't starve MN2. MS2 (W/L = 1/32, a quarter of

@@ -1,5 +1,7 @@
-"""Known answers for etal.noise (kT/C, the count-window integral, the sum)."""
+"""Known answers for etal.noise (kT/C, the count-window integral, the sum, and the noise
+bench's post: tables, integrals, the worst level)."""
 import math
+import os
 
 import numpy as np
 import pytest
@@ -69,3 +71,204 @@ def test_a_source_counted_twice_or_not_at_all_fails():
         N.noise_sum_uv(base[:-1] + [("ramp", -1.0)])
     with pytest.raises(ValueError, match="unknown"):
         N.noise_sum_uv(base + [("fan", 1.0)])
+
+
+# ---- the noise bench's post
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+F = np.logspace(0, 9, 181)  # the deck's grid: 1 Hz to 1 GHz, 20 points a decade
+
+
+def lowpass(s0, fp, f=F):
+    """A white density s0 through one pole at fp: s0 / (1 + (f/fp)^2); its integral from 0
+    to infinity is s0 * fp * pi / 2."""
+    return s0 / (1 + (f / fp) ** 2)
+
+
+def test_integral_of_white_and_flicker_densities():
+    f = np.logspace(0, 6, 1201)
+    assert N.integrate_psd(f, np.full_like(f, 2.0)) == pytest.approx(2.0 * (1e6 - 1), rel=1e-9)
+    assert N.integrate_psd(f, 1.0 / f) == pytest.approx(math.log(1e6), rel=1e-4)
+    # from 10 Hz the flicker integral loses ln(10)
+    assert N.integrate_psd(f, 1.0 / f, f_lo=10) == pytest.approx(math.log(1e5), rel=1e-3)
+    with pytest.raises(ValueError):
+        N.integrate_psd(f[10:], 1.0 / f[10:])          # starts above 1 Hz
+    with pytest.raises(ValueError):
+        N.integrate_psd(f, -1.0 / f)                   # negative density
+
+
+def test_last_pole_of_a_single_pole_gain():
+    g = 1 / np.sqrt(1 + (F / 1e6) ** 2)
+    assert N.last_pole_hz(F, g) == pytest.approx(1e6, rel=0.01)
+    assert N.last_pole_hz(F, 2 * g) == pytest.approx(1e6, rel=0.01)   # the level does not matter
+    g2 = 1 / np.sqrt(1 + (F / 2e6) ** 2)
+    assert N.last_pole_hz(F, g2) == pytest.approx(2e6, rel=0.01)
+    with pytest.raises(ValueError):
+        N.last_pole_hz(F, np.ones_like(F))
+
+
+def test_hold_noise_takes_the_switch_out_once():
+    fp, s_buf, s_sw = 1e6, 1e-14, 4e-15
+    g = 1 / np.sqrt(1 + (F / fp) ** 2)
+    tot = lowpass(s_buf + s_sw, fp)
+    sw = lowpass(s_sw, fp)
+    want = math.sqrt(s_buf * fp * math.pi / 2) * 1e6
+    assert N.hold_noise_uv(F, tot, sw, g) == pytest.approx(want, rel=0.01)
+    # four times the buffer's density doubles its line; the switch is not in it
+    tot4 = lowpass(4 * s_buf + s_sw, fp)
+    assert N.hold_noise_uv(F, tot4, sw, g) == pytest.approx(2 * want, rel=0.01)
+    # referred to the input: a gain of 0.5 to the hold node doubles the line
+    assert N.hold_noise_uv(F, tot, sw, 0.5 * g) == pytest.approx(2 * want, rel=0.01)
+
+
+def test_hold_noise_refuses_a_short_table_or_a_switch_above_the_total():
+    fp = 1e6
+    g = 1 / np.sqrt(1 + (F / fp) ** 2)
+    tot = lowpass(1e-14, fp)
+    short = F <= 5e6                                   # stops at 5x the pole
+    with pytest.raises(ValueError, match="10x"):
+        N.hold_noise_uv(F[short], tot[short], 0 * tot[short], g[short])
+    with pytest.raises(ValueError, match="exceeds"):
+        N.hold_noise_uv(F, tot, 2 * tot, g)
+    flat = np.full_like(F, 1e-14)                      # a density that never rolls off
+    with pytest.raises(ValueError, match="converged"):
+        N.hold_noise_uv(F, flat, 0 * flat, g)
+
+
+def test_comparator_noise_through_its_gain():
+    a0, fp, s_in = 500.0, 2e6, 1e-15                   # 32 nV/sqrt(Hz) at the input
+    gain = a0 / np.sqrt(1 + (F / fp) ** 2)
+    s_out = s_in * gain ** 2
+    want = math.sqrt(s_in * fp * math.pi / 2) * 1e6
+    assert N.comparator_noise_uv(F, s_out, gain) == pytest.approx(want, rel=0.01)
+    assert N.comparator_noise_uv(F, s_out, 2 * gain) == pytest.approx(want / 2, rel=0.01)
+    assert N.comparator_noise_uv(F, s_out, -gain) == pytest.approx(want, rel=0.01)  # sign
+    with pytest.raises(ValueError):
+        N.comparator_noise_uv(F, s_out, 0 * gain)
+
+
+def test_rppd_ratio_sees_a_silent_or_doubled_resistor():
+    z = np.full(21, 350e3)
+    s = 4 * N.K_BOLTZMANN * (27 + 273.15) * z
+    assert N.rppd_noise_ratio(z, s, 27) == pytest.approx(1.0, rel=1e-9)
+    assert N.rppd_noise_ratio(z, 2 * s, 27) == pytest.approx(2.0, rel=1e-9)
+    assert N.rppd_noise_ratio(z, 0 * s, 27) == 0.0
+    # at 85 C the same density is 300/358 of 4kTR
+    assert N.rppd_noise_ratio(z, s, 85) == pytest.approx(300.15 / 358.15, rel=1e-9)
+
+
+def lines(buf):
+    return [("ktc_hold", 35), ("ktc_ramp", 16), ("buffer", buf), ("comparator", 60),
+            ("ramp", 200)]
+
+
+def test_worst_level_in_both_orders():
+    a = {0.1: lines(120), 1.3: lines(300), 2.5: lines(150)}
+    b = dict(reversed(list(a.items())))
+    want = math.sqrt(35 ** 2 + 16 ** 2 + 300 ** 2 + 60 ** 2 + 200 ** 2)
+    assert N.worst_level(a) == (1.3, pytest.approx(want))
+    assert N.worst_level(b) == (1.3, pytest.approx(want))
+    with pytest.raises(ValueError):
+        N.worst_level({})
+    with pytest.raises(ValueError, match="not counted"):
+        N.worst_level({0.1: lines(120)[:-1]})
+
+
+def test_read_spectrum_and_caps_fail_on_bad_input(tmp_path):
+    with pytest.raises(ValueError):
+        N.read_spectrum(str(tmp_path / "missing.txt"), 2)
+    with pytest.raises(ValueError, match="unparsed"):
+        N.read_spectrum(os.path.join(CASES, "noise_garbled.txt"), 3)
+    with pytest.raises(ValueError, match="columns"):
+        N.read_spectrum(os.path.join(CASES, "noise_garbled.txt"), 2)
+    with pytest.raises(ValueError, match="rise"):
+        N.read_spectrum(os.path.join(CASES, "noise_falling_f.txt"), 2)
+    d = N.read_spectrum(os.path.join(CASES, "noise_ramp_known.txt"), 2)
+    assert d.shape == (5, 2) and d[0, 0] == 1.0
+    assert N.read_caps(os.path.join(CASES, "noise_caps_known.txt")) == (4.0e-12, 2.0e-11)
+    with pytest.raises(ValueError, match="c_ramp"):
+        N.read_caps(os.path.join(CASES, "noise_caps_no_ramp.txt"))
+
+
+def write_run(d, temp=85.0, drop=None, hold_gain=1.0):
+    """A run folder with known lines at three levels: hold 100 uV (level 1: 200 uV),
+    comparator 50 uV, a white ramp current whose window noise is 150 uV, C_H 4 pF, C_R 20 pF."""
+    fp = 1e6
+    g = hold_gain / np.sqrt(1 + (F / fp) ** 2)
+    s_ramp = (150e-6) ** 2 * 2 * (20e-12) ** 2 / 80e-6     # S_I T / (2 C^2) = (150 uV)^2
+    f_r = np.logspace(0, 9, 200001)
+    for k, hold_uv in enumerate((100.0, 200.0, 100.0)):
+        s_buf = (hold_uv * 1e-6 * hold_gain) ** 2 / (fp * math.pi / 2)
+        np.savetxt(d / f"noise_hold_{k}.txt",
+                   np.column_stack([F, lowpass(s_buf + 1e-15, fp), lowpass(1e-15, fp), g]),
+                   header="frequency s_tot s_sw gain", comments=" ")
+        a0, fc = 300.0, 2e6
+        gc = a0 / np.sqrt(1 + (F / fc) ** 2)
+        s_in = (50e-6) ** 2 / (fc * math.pi / 2)
+        np.savetxt(d / f"noise_cmp_{k}.txt", np.column_stack([F, s_in * gc ** 2, gc]),
+                   header="frequency s_out gain", comments=" ")
+        np.savetxt(d / f"noise_ramp_{k}.txt", np.column_stack([f_r, np.full_like(f_r, s_ramp)]),
+                   header="frequency s_i", comments=" ")
+    (d / "caps.txt").write_text("c_hold = 4.0e-12\nc_ramp = 2.0e-11\n")
+    z = np.full(21, 350e3)
+    np.savetxt(d / "rppd.txt", np.column_stack([np.logspace(4, 6, 21), z,
+                                                4 * N.K_BOLTZMANN * (temp + 273.15) * z]),
+               header="frequency zr sr", comments=" ")
+    if drop:
+        os.remove(d / drop)
+
+
+def test_main_prints_the_worst_level_and_its_lines(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert N.main(["--temp", "85"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    ktc_h, ktc_r = N.kt_over_c_uv(4e-12, 85), N.kt_over_c_uv(20e-12, 85)
+    want = math.sqrt(ktc_h ** 2 + ktc_r ** 2 + 200 ** 2 + 50 ** 2 + 150 ** 2)
+    assert float(out["vn_uv"]) == pytest.approx(want, rel=0.01)
+    assert float(out["vn_level_v"]) == 1.3
+    assert float(out["vn_buffer_uv"]) == pytest.approx(200, rel=0.01)
+    assert float(out["vn_comparator_uv"]) == pytest.approx(50, rel=0.01)
+    assert float(out["vn_ramp_uv"]) == pytest.approx(150, rel=0.02)
+    assert float(out["vn_ktc_hold_uv"]) == pytest.approx(35.2, abs=0.2)
+    assert float(out["rppd_noise_ratio"]) == pytest.approx(1.0)
+
+
+def test_main_takes_the_temperature_from_signoff(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, temp=0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    assert N.main([]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["vn_ktc_hold_uv"]) == pytest.approx(N.kt_over_c_uv(4e-12, 0), rel=1e-3)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(ValueError, match="temperature"):
+        N.main([])
+
+
+@pytest.mark.parametrize("drop", ["noise_hold_2.txt", "noise_cmp_0.txt", "noise_ramp_1.txt",
+                                  "caps.txt", "rppd.txt"])
+def test_main_fails_on_a_missing_table(tmp_path, monkeypatch, drop):
+    write_run(tmp_path, drop=drop)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        N.main(["--temp", "85"])
+
+
+def test_main_fails_when_the_follower_or_rppd_is_wrong(tmp_path, monkeypatch):
+    write_run(tmp_path, hold_gain=0.5)                 # the hold node does not follow vin
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="follower"):
+        N.main(["--temp", "85"])
+    write_run(tmp_path)
+    z = np.full(21, 350e3)
+    np.savetxt(tmp_path / "rppd.txt", np.column_stack([np.logspace(4, 6, 21), z, 0 * z]))
+    with pytest.raises(ValueError, match="rppd"):
+        N.main(["--temp", "85"])
+
+
+def test_window_integral_on_the_decks_grid():
+    # the deck writes 20 points a decade from 1 Hz to 1 GHz: coarse against the window's
+    # 12.5 kHz period in f, but the white known answer S_I T / (2 C^2) still holds within 1 %
+    s, c, t = 1e-24, 20e-12, 80e-6
+    want = math.sqrt(s * t / (2 * c * c)) * 1e6
+    assert N.window_noise_uv(F, np.full_like(F, s), c, t) == pytest.approx(want, rel=0.01)

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""etal hold: charge on the hold and ramp nodes after the comparator's pre-balance (DR-5).
+
+How (architecture, "Pre-balanced comparator"; design review DR-5): the whole analog channel
+(Xadc, every block in transistors) converts one input level a run, driven by bench controls
+through kit sg13g2_buf_1 cells and etal_lsu as in use (no controller needed): the supplies rise
+from 0 V over 1 us, the input pin is driven through 1 kOhm, the sampler tracks until T_SMP, holds
+for 16 clocks (1.25 us, clocks 200-215 of a frame) with the comparator balanced on the buffer,
+then rrst falls and the ramp runs on C_R at trim 7 (near the nominal 31.9 mV/us; the figures are
+nonlinear parts, which a fixed trim does not move to first order). A run stops once the
+comparator's output has risen past 90 % of VDDA after the release, so no level simulates more
+than it needs; one with no decision within 160 us of the release fails.
+
+At each of 25 levels 0.1 to 2.5 V:
+- hold error = vhold at the crossing (vramp = vhold at the comparator's inputs) minus vhold
+  when smp falls (smp_h through VDDA/2): the sampler's pedestal and every charge that the
+  comparator's hold-side gates move between hold and crossing;
+- crossing time = the crossing minus the ramp release (rrst_h through VDDA/2), against
+  C_R*v/I_R: a straight line in v if the comparator's gate charge returns at the crossing.
+Printed: the nonlinear part of each (worst residual after a least-squares line over the 25
+levels, etal.hold; the per-level table is hold_table.txt in the run folder): hold_nl_lsb in
+LSB (2.490 mV) and tcross_nl_lsb in clocks (78.125 ns, one
+code); beside them the part of the hold error that comes after the balanced hold alone
+(hold_bal_nl_lsb: vhold at the crossing minus vhold just before the release, the pre-balance
+term of the linearity budget) and the part before it (hold_ped_nl_lsb: the sampler's pedestal
+and what moves vhold while the comparator is balanced), the comparator decision's time (tdec_nl_lsb, which adds the
+comparator's delay change, budgeted under DR-6), the fitted ramp slope and the pedestal's mean.
+The crossing time excludes the comparator's delay; it includes the ramp's own bow.
+
+Levels run in a fixed pool of WORKERS ngspice processes (3; ETAL_WORKERS sets fewer on a shared
+machine), one thread and one folder each. Any failed run or measure exits non-zero.
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import os
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from channel import (T_CLK, BenchError, adc_instance, env, header_text, includes,  # noqa: E402
+                     need, run_ngspice, supplies)
+from etal import hold  # noqa: E402
+
+WORKERS = int(os.environ.get("ETAL_WORKERS", "3"))
+LEVELS = [round(0.1 * i, 1) for i in range(1, 26)]
+TRIM = 7
+T_SMP = 18e-6                 # smp falls: 17 us of tracking after the supplies are up
+T_REL = T_SMP + 16 * T_CLK    # rrst falls 16 clocks later, as at clock 216 of a frame
+T_MAX = T_REL + 160e-6        # no crossing by then (half the nominal slope at 2.5 V): fail
+
+
+def level_deck(header: str, vdd: float, v: float) -> str:
+    bits = [(TRIM >> k) & 1 for k in (3, 2, 1, 0)]
+    srcs = "\n".join(f"Vtr{3 - k} ptr{3 - k} 0 {{{b}*vddd}}" for k, b in enumerate(bits))
+    t_from = T_REL + 0.2e-6     # the ramp side has left bout (break before make) by then
+    return f"""etal hold: one level, {v:.2f} V
+{header}
+{includes(ROOT)}
+{adc_instance()}{supplies()}
+Vin vin_s 0 pwl(0 0 1u {v:.4f})
+* -- bench controls through kit buffers on VDDD (5 ns edges): track, hold, release; trim {TRIM}
+Vsmp psmp 0 PWL(0 0 1u {{vddd}} {T_SMP:.6g} {{vddd}} {T_SMP + 5e-9:.6g} 0)
+Vrrst prrst 0 PWL(0 0 1u {{vddd}} {T_REL:.6g} {{vddd}} {T_REL + 5e-9:.6g} 0)
+Vtst ptst 0 0
+{srcs}
+Xb0 smp psmp vddd 0 sg13g2_buf_1
+Xb1 rrst prrst vddd 0 sg13g2_buf_1
+Xb2 tst ptst vddd 0 sg13g2_buf_1
+Xb3 t3 ptr3 vddd 0 sg13g2_buf_1
+Xb4 t2 ptr2 vddd 0 sg13g2_buf_1
+Xb5 t1 ptr1 vddd 0 sg13g2_buf_1
+Xb6 t0 ptr0 vddd 0 sg13g2_buf_1
+* -- the synchroniser flop's input on etal_lsd's output, as in use
+Xlcmp ncmp cmp vddd 0 sg13g2_inv_1
+.save v(vdda) v(xadc.smp_h) v(xadc.rrst_h) v(xadc.vhold) v(xadc.vramp) v(xadc.cmp_h)
+.control
+set num_threads=1
+* the run stops once the comparator's output (3.3 V side) passes 90 % of VDDA after the
+* release; one that reaches {T_MAX * 1e6:g} us without a decision fails on its measures
+stop when v(xadc.cmp_h) > {0.9 * vdd:.4f} when time > {t_from:.6g}
+* 10 ns step limit: with 20 ns the bias's start-up stalled at fast, 2.1 V (doc/failures/202)
+tran 10n {T_MAX:.6g} 0 10n uic
+meas tran vdda_v find v(vdda) at={T_SMP - 1e-6:.6g}
+let ha = vdda_v/2
+let dx = v(xadc.vramp) - v(xadc.vhold)
+meas tran t_smp when v(xadc.smp_h)=ha fall=1 from={T_SMP - 0.5e-6:.6g}
+meas tran v_smp find v(xadc.vhold) when v(xadc.smp_h)=ha fall=1 from={T_SMP - 0.5e-6:.6g}
+meas tran t_rel when v(xadc.rrst_h)=ha fall=1 from={T_REL - 0.5e-6:.6g}
+meas tran v_bal find v(xadc.vhold) when v(xadc.rrst_h)=ha fall=1 from={T_REL - 0.5e-6:.6g}
+meas tran t_x when dx=0 rise=1 from={t_from:.6g}
+meas tran v_x find v(xadc.vhold) when dx=0 rise=1 from={t_from:.6g}
+meas tran t_dec when v(xadc.cmp_h)=ha rise=1 from={t_from:.6g}
+.endc
+.end
+"""
+
+
+def run_level(folder: str, header: str, vdd: float, v: float) -> dict:
+    name = f"level_{v:.1f}V"
+    vals = run_ngspice(os.path.join(folder, name), "hold.sp", level_deck(header, vdd, v))
+    for k in ("vdda_v", "t_smp", "v_smp", "t_rel", "v_bal", "t_x", "v_x", "t_dec"):
+        need(vals, k, name)
+    if not vals["t_smp"] < vals["t_rel"] < vals["t_x"] < vals["t_dec"]:
+        raise BenchError(f"{name}: events out of order (smp fall, release, crossing, decision): "
+                         f"{vals['t_smp']:.4g} {vals['t_rel']:.4g} {vals['t_x']:.4g} "
+                         f"{vals['t_dec']:.4g} s")
+    return vals
+
+
+def main() -> int:
+    folder = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    env("SIGNOFF_NETLIST")
+    header = header_text()
+    res: dict[float, dict] = {}
+    with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futs = {pool.submit(run_level, folder, header, vdd, v): v for v in LEVELS}
+        for f in cf.as_completed(futs):
+            res[futs[f]] = f.result()
+
+    table = os.path.join(folder, "hold_table.txt")
+    with open(table, "w") as fh:
+        fh.write("# etal hold: v_in (V), hold error vhold(crossing) - vhold(smp falls) (V), "
+                 "crossing time from the release (s)\n")
+        for v in LEVELS:
+            r = res[v]
+            fh.write(f"{v:.2f} {r['v_x'] - r['v_smp']:.9e} {r['t_x'] - r['t_rel']:.9e}\n")
+    levels, dv, tx = hold.read_table(table)
+    bal = [res[v]["v_x"] - res[v]["v_bal"] for v in LEVELS]
+    ped = [res[v]["v_bal"] - res[v]["v_smp"] for v in LEVELS]
+    tdec = [res[v]["t_dec"] - res[v]["t_rel"] for v in LEVELS]
+    for v, d, t, b, p, td in zip(levels, dv, tx, bal, ped, tdec):
+        print(f"# {v:.1f} V: hold error {d * 1e3:+.4f} mV (pedestal {p * 1e3:+.4f}, after the "
+              f"balanced hold {b * 1e3:+.4f}), crossing {t * 1e6:.4f} us, decision "
+              f"{(td - t) * 1e9:.1f} ns later")
+    _, slope_t, _ = hold.line_fit(levels, tx)
+    print(f"hold_nl_lsb = {hold.nonlinear_part(levels, dv, hold.LSB_V):.4f}")
+    print(f"tcross_nl_lsb = {hold.nonlinear_part(levels, tx, hold.T_CLK):.4f}")
+    print(f"hold_bal_nl_lsb = {hold.nonlinear_part(levels, bal, hold.LSB_V):.4f}")
+    print(f"hold_ped_nl_lsb = {hold.nonlinear_part(levels, ped, hold.LSB_V):.4f}")
+    print(f"tdec_nl_lsb = {hold.nonlinear_part(levels, tdec, hold.T_CLK):.4f}")
+    print(f"hold_worst_v = {hold.worst_level(levels, dv):.1f}")
+    print(f"tcross_worst_v = {hold.worst_level(levels, tx):.1f}")
+    print(f"pedestal_mean_mv = {sum(ped) / len(ped) * 1e3:.4f}")
+    print(f"ramp_slope_v_per_us = {1e-6 / slope_t:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as exc:
+        print(f"hold: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,20 @@
+# Synthesis of etal_ctrl onto sg13g2_stdcell for the transistor-level power frame.
+#   make -C flow netlist  ->  build/flow/etal_ctrl.v, build/flow/etal_ctrl_gates.spice
+# (benches/power.py runs the same two steps into its own run folder.)
+ROOT  := $(abspath ..)
+OUT   := $(ROOT)/build/flow
+CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+netlist: $(OUT)/etal_ctrl_gates.spice
+
+$(OUT)/etal_ctrl.v: $(ROOT)/rtl/etal_ctrl.sv synth.tcl
+	mkdir -p $(OUT)
+	cd $(ROOT) && yosys -q -c flow/synth.tcl -l $(OUT)/synth.log
+
+$(OUT)/etal_ctrl_gates.spice: $(OUT)/etal_ctrl.v v2spice.py
+	python3 v2spice.py $< $(CELLS) $@
+
+clean:
+	rm -f $(OUT)/etal_ctrl.v $(OUT)/etal_ctrl_gates.spice
+
+.PHONY: netlist clean

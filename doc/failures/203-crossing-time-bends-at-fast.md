@@ -1,0 +1,13 @@
+# 203: the crossing time bends at the bottom of the range at fast
+
+Seen: hold bench at fast (ff, 3.6 V, 85 C, trim 7, 38.7 mV/us): tcross_nl_lsb = 0.113 clock
+against the DR-5 budget of 0.05; the residual is +0.113 at 0.1 V, +0.058 at 0.2 V, +0.029 at
+0.3 V, about 0 by 0.5 V, then -0.081 at 1.1 V and +0.050 at 2.2 V. Typical reads 0.045 and slow
+0.023 on the same netlists; the hold error stays under 0.034 LSB at all three. The ramp itself
+is straight at 0.1 V (C_R rises 37.68 then 37.64 mV/us over its first 2.6 us; the bias lines
+ib_ramp and nb move under 0.1 mV), so the bend is charge, not current.
+Cause: not isolated. Candidates: the balance switch's channel charge at release depends on the
+held voltage, and its PMOS (6 um wide since failure 004) is off below about |Vtp|, where the
+residual rises; near 1.0 to 1.1 V, where the comparator's input pairs hand over, its state at
+the crossing may differ from its balanced state, so that not all of its gate charge returns.
+Fix: open. Guard: the hold bench's tcross_nl_lsb row at every corner.
