@@ -2,32 +2,29 @@ etal headroom: ramp, buffer and comparator stay linear up to 2.73 V (the top cod
 * How: code 1023 comes about 1040 counts after the ramp's release; at the trim's top gain
 * (+5 %) that is 1040 x 2.490 mV x 1.05 = 2.72 V, which the 1024-code histogram reaches. At
 * the slow corner (VDDA 3.0 V, 0 C) that leaves 0.27 V across the ramp's cascoded source.
-* 1. etal_ramp at trim 15 (its highest current) from a 1 uA bias, released from reset: the
+* 1. etal_ramp at trim 15 (its highest current), released from reset: the
 *    line through its crossings of 0.5 and 2.0 V predicts when it reaches 2.6 and 2.73 V;
 *    the ramp's shortfall there, in LSB, is its bow (budget 0.10 LSB, architecture "Linearity").
 * 2. etal_buf as the unity-gain follower it is (its sampler tracking onto C_H, 50 fF of
 *    comparator input), a DC sweep 2.3 to 2.8 V: the change of its error from 2.5 to 2.73 V.
 * 3. etal_cmp on the channel's 31.9 mV/us ramp (through 1 kOhm) against a held level (10 kOhm
 *    onto 4 pF) at 2.5 and 2.73 V: the change of its delay (budget 12 ns over CM, DR-6).
-* Bias currents here are bench sources of the nominal values (etal_bias gives 0.98 to 1.03 uA
-*    and 4.9 to 5.2 uA over the corners).
+* The three blocks take their bias from one etal_bias, as in the channel.
 .param lev=2.5
 Vdd vdda 0 {vdd}
+Xbias vdda 0 ibb ibc ibr etal_bias
 * -- 1. ramp
-Iibr ibr 0 1u
 Vrr rrst_h 0 pwl(0 {vdd} 3u {vdd} 3.005u 0)
 Vrrb rrst_hb 0 pwl(0 0 3u 0 3.005u {vdd})
 Xramp vdda 0 rout bal rrst_h rrst_hb vdda vdda vdda vdda ibr etal_ramp
 Vbal bal 0 1.3
 Cload rout 0 0.2p
 * -- 2. buffer
-Iibb ibb 0 5u
 Vin inp 0 2.5
 Xbuf vdda 0 inp bout bout ibb etal_buf
 Xsmp vdda 0 bout vh vdda 0 etal_smp
 Cbl bout 0 50f
 * -- 3. comparator
-Iibc ibc 0 5u
 Vlev levs 0 {lev}
 Rh levs inn 10k
 Ch inn 0 4p

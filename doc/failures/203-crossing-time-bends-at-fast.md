@@ -11,3 +11,9 @@ held voltage, and its PMOS (6 um wide since failure 004) is off below about |Vtp
 residual rises; near 1.0 to 1.1 V, where the comparator's input pairs hand over, its state at
 the crossing may differ from its balanced state, so that not all of its gate charge returns.
 Fix: open. Guard: the hold bench's tcross_nl_lsb row at every corner.
+
+Attempts (recorded): (1) the first run above, 0.113 clock. (2) With etal_bias at nine times the
+area and its start-up reworked (failures 005, 006 and 102), 0.125 clock, still worst at 0.1 V.
+(3) Half-size dummy switches on the comparator side of the balance TG, driven the other way,
+to take up its channel charge: 0.173 clock, worse, so they were taken out again. The row stays
+on the pending list with its best figure, 0.113 to 0.125 clock at fast.
