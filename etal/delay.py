@@ -5,11 +5,12 @@ benches/cmp_delay.sp writes delay_table.txt in its run folder, one line a level:
 $SIGNOFF_DIR/delay_table.txt) prints delay_max_ns, delay_min_ns, delay_change_ns and
 offset_change_uv as ``name = value`` lines, and exits non-zero on a missing or garbled table.
 """
-import math
 import os
 import sys
 
 import numpy as np
+
+from etal import table
 
 # The bench's levels: 0.1 to 2.5 V in 0.1 V steps (25 levels).
 LEVELS_V = tuple(round(0.1 * k, 1) for k in range(1, 26))
@@ -21,22 +22,7 @@ def read_table(path):
     Returns (level_v, delay_ns, offset_mv) as float arrays. Raises ValueError on a line that is
     not three finite numbers, and FileNotFoundError when the file is missing.
     """
-    rows = []
-    with open(path, encoding="ascii") as fh:
-        for num, line in enumerate(fh, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            parts = text.split()
-            if len(parts) != 3:
-                raise ValueError(f"{path}:{num}: expected 3 columns, got {len(parts)}: {text!r}")
-            try:
-                vals = [float(p) for p in parts]
-            except ValueError as err:
-                raise ValueError(f"{path}:{num}: not a number: {text!r}") from err
-            if not all(math.isfinite(v) for v in vals):
-                raise ValueError(f"{path}:{num}: not finite: {text!r}")
-            rows.append(vals)
+    rows = table.read_rows(path, 3)
     if not rows:
         raise ValueError(f"{path}: no rows")
     arr = np.array(rows, dtype=float)

@@ -25,7 +25,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, ROOT)
 
-from etal import delay as D  # noqa: E402  (the table reader the cmp_delay bench's post uses)
+from etal import delay as D  # noqa: E402
+from etal import table  # noqa: E402  (the table reader the cmp_delay bench's post uses)
 
 STYLE = {"typ": ("k", "-"), "slow": ("tab:blue", "--"), "fast": ("tab:red", "-."),
          "xslow": ("tab:cyan", ":"), "xfast": ("tab:orange", ":")}
@@ -35,20 +36,7 @@ def read_gm_table(path):
     """Read etal.gm's gm_table.txt: `vcm_V gm_S` rows after `#` lines. Raises on a bad file."""
     if not os.path.isfile(path):
         raise FileNotFoundError(f"gm table missing: {path}")
-    rows = []
-    with open(path, encoding="ascii") as fh:
-        for num, line in enumerate(fh, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            parts = text.split()
-            if len(parts) != 2:
-                raise ValueError(f"{path}:{num}: expected 2 columns: {text!r}")
-            try:
-                vals = [float(p) for p in parts]
-            except ValueError as err:
-                raise ValueError(f"{path}:{num}: not a number: {text!r}") from err
-            rows.append(vals)
+    rows = table.read_rows(path, 2)
     if len(rows) < 10:
         raise ValueError(f"{path}: {len(rows)} rows, too few for a gm table")
     arr = np.array(rows, dtype=float)
