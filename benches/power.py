@@ -5,8 +5,8 @@ How (architecture, "Benches"; design review DR-13):
 1. Two analog frames, the input at each end of the range (0.1 V and 2.5 V, where a 1:3 mirror
    of the buffer runs), each a separate ngspice run of the whole analog channel (Xadc, every
    block in transistors) with etal_ctrl acting through d_cosim, as the conv bench wires it:
-   supplies from 0 V, reset released at 4 us, trim fixed at 7 (near the nominal 31.9 mV/us;
-   the trim moves only the ramp's 0.5 to 0.8 uA). The average of the VDDA and VDDD currents of
+   supplies from 0 V, reset released at 4 us, at the trim that this bench's own trim search
+   (the conv bench's, benches/conv.py) picks, so that 2.5 V converts as in use. The average of the VDDA and VDDD currents of
    the channel (Xadc: every analog block and the level shifters, both sides) is taken over one
    frame period in transient (never .op): from clock 200 of the first frame (smp falls) to
    clock 200 of the second, so that every phase of a frame is counted once and the bias's
@@ -58,7 +58,7 @@ from channel import (T0, T_CLK, BenchError, adc_instance, build_controller, cont
 from flow.v2spice import convert, kit_ports  # noqa: E402
 
 WORKERS = int(os.environ.get("ETAL_WORKERS", "3"))
-TRIM = 7
+TRIM = 7          # replaced in main() by the trim search's code
 ENDS = (0.1, 2.5)
 LOGIC_CLOCKS = 64
 FRAME = 1280
@@ -250,10 +250,17 @@ def main() -> int:
     vddd = float(env("SIGNOFF_VDDD"))
     env("SIGNOFF_NETLIST")
     header = header_text()
+    global TRIM
     lib = build_controller(folder, ROOT)
     gates = build_gates(folder)
 
+    import conv
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        trim, seen = conv.trim_search(os.path.join(folder, "trim"), header)
+        if seen[trim] > conv.TRIM_LIMIT_CLOCKS:
+            raise BenchError("no trim code reaches 2.6 V in time")
+        TRIM = trim
+        print(f"trim_code = {TRIM}")
         f_logic = pool.submit(run_logic, folder, header, gates, vdd, vddd)
         f_ends = {v: pool.submit(run_analog, folder, header, lib, v) for v in ENDS}
         logic = f_logic.result()
