@@ -29,7 +29,7 @@ signoff: all
 	signoff run signoff/etal.toml
 
 conv: all
-	signoff sim signoff/etal.toml conv --corner typ
+	signoff sim signoff/etal.toml conv --corner typ --samples 0
 
 test: pytest tb-check signoff
 
