@@ -12,8 +12,9 @@ all: $(OUT)/etal_ctrl_vl.so
 $(OUT)/etal_ctrl_vl.so: $(SRCS)
 	rm -rf $(OUT)/vl && mkdir -p $(OUT)/vl
 	cd $(OUT)/vl && ngspice -- $(VLNGGEN) $(SRCS) > vlnggen.log 2>&1
-	test "$$(ls $(OUT)/vl/*.so | wc -l)" = 1 || { echo "vlnggen built no single library" >&2; exit 1; }
-	mv $(OUT)/vl/*.so $@
+	# vlnggen may name its library after nothing (".so"): take the one library it wrote
+	test "$$(find $(OUT)/vl -maxdepth 1 -name '*.so' | wc -l)" = 1 || { echo "vlnggen built no single library" >&2; exit 1; }
+	mv "$$(find $(OUT)/vl -maxdepth 1 -name '*.so')" $@
 
 clean:
 	rm -rf $(OUT)
