@@ -121,12 +121,13 @@ below is with the others running beside it.
 | cmp_delay | 3 | 1.1 | 25 levels on the ramp |
 | gm, stab, headroom | 13, 3, 3 | under 0.5 | |
 
-Whole CI (`.ci/run` in a fresh clone, installs included): CI_TOTAL.
+Whole CI (`.ci/run` in a fresh clone, installs included): 18 minutes wall (17 min 58 s, 137 core-minutes), run on 2026-12-25; it ended
+SIGNOFF OPEN, everything that failed being on signoff/pending.
 
 ## Layout of the repository
 
-`ip/` one block a file; `benches/` ngspice decks and the command benches (conv, drift: Python
-that writes and runs decks); `etal/` the Python measurements with their tests in `etal/tests/`;
+`ip/` one block a file; `benches/` ngspice decks and the command benches (conv, drift, hold,
+power: Python that writes and runs decks; benches/channel.py holds their shared pieces); `etal/` the Python measurements with their tests in `etal/tests/`;
 `rtl/` the controller; `tb/` its Icarus self-check; `flow/` its synthesis onto sg13g2_stdcell;
 `signoff/` the configuration (etal.toml), the copied locked rows (etal.limits.toml) and the
 pending list; `doc/` the review tables, failure notes and plots.
