@@ -17,7 +17,6 @@ from __future__ import annotations
 import os
 import re
 import subprocess
-import sys
 
 T_CLK = 78.125e-9          # 12.8 MHz
 T_RST = 4.02e-6            # rst_n rises here; the next clock edge starts clock 0 of frame 1
@@ -125,6 +124,32 @@ def supplies(t_up: float = 1e-6) -> str:
             "Cpin vin 0 2p\n")
 
 
+CONTROLS = ("smp", "rrst", "tst", "t3", "t2", "t1", "t0")   # etal_adc's 1.2 V control pins
+
+
+def trim_bits(trim: int) -> list[int]:
+    """The 4-bit trim code as bits, MSB first (trim[3] .. trim[0])."""
+    return [(trim >> k) & 1 for k in (3, 2, 1, 0)]
+
+
+def trim_sources(trim: int) -> str:
+    """Bench sources ptr3..ptr0 at VDDD levels holding a trim code."""
+    return "\n".join(f"Vtr{3 - k} ptr{3 - k} 0 {{{b}*vddd}}" for k, b in enumerate(trim_bits(trim)))
+
+
+def kit_drivers(inputs: tuple[str, ...] | list[str]) -> str:
+    """Kit sg13g2_buf_1 cells in transistors on VDDD driving etal_adc's control pins (CONTROLS,
+    in order) from the given nodes, so that the level shifters see real edges."""
+    if len(inputs) != len(CONTROLS):
+        raise BenchError(f"kit_drivers: {len(inputs)} inputs for {len(CONTROLS)} control pins")
+    return "\n".join(f"Xb{i} {pin} {src} vddd 0 sg13g2_buf_1"
+                     for i, (pin, src) in enumerate(zip(CONTROLS, inputs)))
+
+
+# the synchroniser flop's input on etal_lsd's output, as in use
+CMP_LOAD = "Xlcmp ncmp cmp vddd 0 sg13g2_inv_1"
+
+
 def write_clock(path: str, t_stop: float) -> str:
     """A 12.8 MHz clock as a d_source event file: rising at 0.5 ns + k T_CLK, falling half a
     period later (the edges of the analog bench pulse through an adc_bridge, without its four
@@ -142,7 +167,6 @@ def controller(lib: str, tst: int, trim: int, clock_file: str | None = None) -> 
     """etal_ctrl through d_cosim, its bench inputs, and the kit buffers on its outputs. The
     clock is a bench pulse through an adc_bridge, or, with clock_file, a d_source of the same
     edges (write_clock)."""
-    bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
     if clock_file:
         clk = ["aclk [dclk] clksrc", f".model clksrc d_source(input_file=\"{clock_file}\")"]
         ins = "[prst ptst ptr3 ptr2 ptr1 ptr0 cmp] [drst dtst dt3 dt2 dt1 dt0 dcmp]"
@@ -154,8 +178,8 @@ def controller(lib: str, tst: int, trim: int, clock_file: str | None = None) -> 
         *clk,
         f"Vrst prst 0 PWL(0 0 {T_RST:.6g} 0 {T_RST + 1e-9:.6g} {{vddd}})",
         f"Vtst ptst 0 {{{tst}*vddd}}",
-    ] + [f"Vtr{3 - k} ptr{3 - k} 0 {{{b}*vddd}}" for k, b in enumerate(bits)] + [
-        "Xlcmp ncmp cmp vddd 0 sg13g2_inv_1",
+        trim_sources(trim),
+        CMP_LOAD,
         f"aadc {ins} abr",
         ".model abr adc_bridge in_low={0.4*vddd} in_high={0.6*vddd}",
         "adut [dclk drst dtst dt3 dt2 dt1 dt0 dcmp]",
@@ -163,13 +187,7 @@ def controller(lib: str, tst: int, trim: int, clock_file: str | None = None) -> 
         f".model ctrl d_cosim simulation=\"{lib}\"",
         "adacc [dsmp drrst dtsto do3 do2 do1 do0] [bsmp brrst btst bt3 bt2 bt1 bt0] dbr",
         ".model dbr dac_bridge out_low=0 out_high={vddd}",
-        "Xb0 smp bsmp vddd 0 sg13g2_buf_1",
-        "Xb1 rrst brrst vddd 0 sg13g2_buf_1",
-        "Xb2 tst btst vddd 0 sg13g2_buf_1",
-        "Xb3 t3 bt3 vddd 0 sg13g2_buf_1",
-        "Xb4 t2 bt2 vddd 0 sg13g2_buf_1",
-        "Xb5 t1 bt1 vddd 0 sg13g2_buf_1",
-        "Xb6 t0 bt0 vddd 0 sg13g2_buf_1",
+        kit_drivers(("bsmp", "brrst", "btst", "bt3", "bt2", "bt1", "bt0")),
         "adacr [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 eoc] rbr",
         ".model rbr dac_bridge out_low=0 out_high=1",
         "Bcode code 0 V = 512*v(c9)+256*v(c8)+128*v(c7)+64*v(c6)+32*v(c5)+16*v(c4)+8*v(c3)"
@@ -220,8 +238,3 @@ def need(vals: dict, name: str, where: str) -> float:
     if name not in vals:
         raise BenchError(f"{where}: the measure '{name}' did not succeed")
     return vals[name]
-
-
-def fail(msg: str) -> None:
-    print(f"error: {msg}", file=sys.stderr)
-    sys.exit(1)

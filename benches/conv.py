@@ -48,8 +48,9 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from channel import (T_CLK, T0, BenchError, adc_instance, build_controller, controller,  # noqa: E402
-                     env, header_text, includes, need, run_ngspice, supplies, write_clock)
+from channel import (CMP_LOAD, T_CLK, T0, BenchError, adc_instance, build_controller,  # noqa: E402
+                     controller, env, header_text, includes, kit_drivers, need, run_ngspice,
+                     supplies, trim_sources, write_clock)
 from etal import linearity  # noqa: E402
 
 WORKERS = 5
@@ -64,9 +65,7 @@ T_REL = 20e-6                # rrst released (bench control), after 18 us of tra
 
 
 def trim_deck(header: str, trim: int, window: int) -> str:
-    bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
     t_stop = T_REL + window * T_CLK
-    srcs = "\n".join(f"Vtr{3 - k} ptr{3 - k} 0 {{{b}*vddd}}" for k, b in enumerate(bits))
     return f"""etal conv trim search: ramp release to {V_TOP} V at trim {trim}
 {header}
 {includes(ROOT)}
@@ -76,15 +75,9 @@ Vin vin_s 0 pwl(0 0 1u 1.3)
 Vsmp psmp 0 PWL(0 0 1u {{vddd}} 18u {{vddd}} 18.005u 0)
 Vrrst prrst 0 PWL(0 0 1u {{vddd}} {T_REL:g} {{vddd}} {T_REL + 5e-9:g} 0)
 Vtst ptst 0 0
-{srcs}
-Xb0 smp psmp vddd 0 sg13g2_buf_1
-Xb1 rrst prrst vddd 0 sg13g2_buf_1
-Xb2 tst ptst vddd 0 sg13g2_buf_1
-Xb3 t3 ptr3 vddd 0 sg13g2_buf_1
-Xb4 t2 ptr2 vddd 0 sg13g2_buf_1
-Xb5 t1 ptr1 vddd 0 sg13g2_buf_1
-Xb6 t0 ptr0 vddd 0 sg13g2_buf_1
-Xlcmp ncmp cmp vddd 0 sg13g2_inv_1
+{trim_sources(trim)}
+{kit_drivers(("psmp", "prrst", "ptst", "ptr3", "ptr2", "ptr1", "ptr0"))}
+{CMP_LOAD}
 .save v(rrst) v(xadc.vramp) v(vddd)
 .control
 set num_threads=1

@@ -40,8 +40,8 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from channel import (T_CLK, BenchError, adc_instance, env, header_text, includes,  # noqa: E402
-                     need, run_ngspice, supplies)
+from channel import (CMP_LOAD, T_CLK, BenchError, adc_instance, env, header_text,  # noqa: E402
+                     includes, kit_drivers, need, run_ngspice, supplies, trim_sources)
 from etal import hold  # noqa: E402
 
 WORKERS = int(os.environ.get("ETAL_WORKERS", "3"))
@@ -53,8 +53,6 @@ T_MAX = T_REL + 160e-6        # no crossing by then (half the nominal slope at 2
 
 
 def level_deck(header: str, vdd: float, v: float) -> str:
-    bits = [(TRIM >> k) & 1 for k in (3, 2, 1, 0)]
-    srcs = "\n".join(f"Vtr{3 - k} ptr{3 - k} 0 {{{b}*vddd}}" for k, b in enumerate(bits))
     t_from = T_REL + 0.2e-6     # the ramp side has left bout (break before make) by then
     return f"""etal hold: one level, {v:.2f} V
 {header}
@@ -65,16 +63,10 @@ Vin vin_s 0 pwl(0 0 1u {v:.4f})
 Vsmp psmp 0 PWL(0 0 1u {{vddd}} {T_SMP:.6g} {{vddd}} {T_SMP + 5e-9:.6g} 0)
 Vrrst prrst 0 PWL(0 0 1u {{vddd}} {T_REL:.6g} {{vddd}} {T_REL + 5e-9:.6g} 0)
 Vtst ptst 0 0
-{srcs}
-Xb0 smp psmp vddd 0 sg13g2_buf_1
-Xb1 rrst prrst vddd 0 sg13g2_buf_1
-Xb2 tst ptst vddd 0 sg13g2_buf_1
-Xb3 t3 ptr3 vddd 0 sg13g2_buf_1
-Xb4 t2 ptr2 vddd 0 sg13g2_buf_1
-Xb5 t1 ptr1 vddd 0 sg13g2_buf_1
-Xb6 t0 ptr0 vddd 0 sg13g2_buf_1
+{trim_sources(TRIM)}
+{kit_drivers(("psmp", "prrst", "ptst", "ptr3", "ptr2", "ptr1", "ptr0"))}
 * -- the synchroniser flop's input on etal_lsd's output, as in use
-Xlcmp ncmp cmp vddd 0 sg13g2_inv_1
+{CMP_LOAD}
 .save v(vdda) v(xadc.smp_h) v(xadc.rrst_h) v(xadc.vhold) v(xadc.vramp) v(xadc.cmp_h)
 .control
 set num_threads=1

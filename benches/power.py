@@ -54,7 +54,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from channel import (T0, T_CLK, BenchError, adc_instance, build_controller, controller,  # noqa: E402
-                     env, header_text, includes, need, run_ngspice, stdcells, supplies)
+                     env, header_text, includes, need, run_ngspice, stdcells, supplies,
+                     trim_bits)
 from flow.v2spice import convert, kit_ports  # noqa: E402
 
 WORKERS = int(os.environ.get("ETAL_WORKERS", "3"))
@@ -173,7 +174,7 @@ def logic_deck(header: str, gates: str) -> str:
     if ports != want:
         raise BenchError(f"etal_ctrl_gates ports are not etal_ctrl's: {ports}")
     nodes = " ".join(p for p in ports[:-2]) + " vddd_c 0"
-    trim_bits = [(TRIM >> k) & 1 for k in (3, 2, 1, 0)]
+    bits = trim_bits(TRIM)
     t_end = T0_L + LOGIC_CLOCKS * T_CLK
     shifters = "\n".join(
         f"Xs{i} vdda vddd_s 0 {n} {n}_h {n}_hb etal_lsu\nC{i}a {n}_h 0 50f\nC{i}b {n}_hb 0 50f"
@@ -196,7 +197,7 @@ Vclk pclk 0 PULSE(0 {{vddd}} 0 1n 1n 38.0625n 78.125n)
 Xck clk pclk vddd_k 0 sg13g2_buf_2
 Vrst rst_n 0 PWL(0 0 {T_RST_L:.6g} 0 {T_RST_L + 1e-9:.6g} {{vddd}})
 Vtst tst 0 0
-""" + "\n".join(f"Vt{3 - k} trim_{3 - k} 0 {{{b}*vddd}}" for k, b in enumerate(trim_bits)) + f"""
+""" + "\n".join(f"Vt{3 - k} trim_{3 - k} 0 {{{b}*vddd}}" for k, b in enumerate(bits)) + f"""
 * -- comparator decision through etal_lsd, as in the channel (low: no crossing in the window)
 Vcmp cmp_h 0 0
 Xlsd vdda vddd_s 0 cmp_h cmp etal_lsd
@@ -233,7 +234,7 @@ def run_logic(folder: str, header: str, gates: str, vdd: float, vddd: float) -> 
         raise BenchError(f"logic: smp did not rise at clock 0 ({vals['t_smp']:.4g} s, clock 0 "
                          f"at {T0_L:.4g} s)")
     got = [int(vals[f"to{k}"] > vddd / 2) for k in (3, 2, 1, 0)]
-    if got != [(TRIM >> k) & 1 for k in (3, 2, 1, 0)]:
+    if got != trim_bits(TRIM):
         raise BenchError(f"logic: trim_o reads {got}, not the trim {TRIM}")
     if vals["smp_h_end"] < 0.9 * vdd:
         raise BenchError(f"logic: etal_lsu did not pass smp (smp_h {vals['smp_h_end']:.3f} V)")

@@ -53,6 +53,26 @@ def kt_over_c_uv(c_farad: float, temp_c: float) -> float:
     return math.sqrt(K_BOLTZMANN * t / c_farad) * 1e6
 
 
+def _density_table(f: Sequence[float], s: Sequence[float], f_lo: float,
+                   name: str) -> tuple[np.ndarray, np.ndarray]:
+    """f and a one-sided density s as arrays, checked: equal-length 1-D tables of two points or
+    more, finite, f positive and rising strictly from at or below f_lo, s >= 0. Raises
+    ValueError otherwise (name is what the messages call s)."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or f.size < 2:
+        raise ValueError(f"f and {name} must be equal-length 1-D tables of two points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
+        raise ValueError(f"f or {name} holds a value that is not finite")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("f must be positive and rise strictly")
+    if np.any(s < 0):
+        raise ValueError("a noise density is negative")
+    if f[0] > f_lo:
+        raise ValueError(f"the table starts at {f[0]} Hz, above the lower limit {f_lo} Hz")
+    return f, s
+
+
 def window_noise_uv(f: Sequence[float], s_i: Sequence[float], c_farad: float, t_window: float,
                     f_lo: float = 1.0) -> float:
     """rms voltage (uV) that a current noise S_I(f) (A^2/Hz, one-sided) leaves on C after
@@ -64,18 +84,7 @@ def window_noise_uv(f: Sequence[float], s_i: Sequence[float], c_farad: float, t_
     The integral is taken on the given points (trapezoids in f); the table must reach well
     past 1/T for the tail to be small.
     """
-    f = np.asarray(f, dtype=float)
-    s = np.asarray(s_i, dtype=float)
-    if f.ndim != 1 or f.shape != s.shape or f.size < 2:
-        raise ValueError("f and S_I must be equal-length 1-D tables of two points or more")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
-        raise ValueError("f or S_I holds a value that is not finite")
-    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise ValueError("f must be positive and rise strictly")
-    if np.any(s < 0):
-        raise ValueError("a noise density is negative")
-    if f[0] > f_lo:
-        raise ValueError(f"the table starts at {f[0]} Hz, above the lower limit {f_lo} Hz")
+    f, s = _density_table(f, s_i, f_lo, "S_I")
     if not (c_farad > 0 and t_window > 0):
         raise ValueError("C and T must be positive")
     keep = f >= f_lo
@@ -171,18 +180,7 @@ def read_caps(path: str) -> tuple[float, float]:
 def integrate_psd(f: Sequence[float], s: Sequence[float], f_lo: float = 1.0) -> float:
     """integral of a one-sided density s (unit^2/Hz) over f from f_lo to the table's top
     (trapezoids in f). The table must start at or below f_lo; s must be >= 0 and finite."""
-    f = np.asarray(f, float)
-    s = np.asarray(s, float)
-    if f.ndim != 1 or f.shape != s.shape or f.size < 2:
-        raise ValueError("f and s must be equal-length 1-D tables of two points or more")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
-        raise ValueError("f or s holds a value that is not finite")
-    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise ValueError("f must be positive and rise strictly")
-    if np.any(s < 0):
-        raise ValueError("a noise density is negative")
-    if f[0] > f_lo:
-        raise ValueError(f"the table starts at {f[0]} Hz, above the lower limit {f_lo} Hz")
+    f, s = _density_table(f, s, f_lo, "s")
     keep = f >= f_lo
     fk, sk = f[keep], s[keep]
     return float(np.sum(0.5 * (sk[1:] + sk[:-1]) * np.diff(fk)))
