@@ -20,19 +20,20 @@
 // (smp = 0, rrst = 1: C_R held reset, sampler open), so that the first edge after reset
 // starts clock 0 of a frame and samples tst there. All outputs are known during and right after
 // reset. The first frame after reset updates code but raises no eoc (DR-9: the bias may still be
-// settling).
+// settling). trim, like tst, is loaded at the frame start only: a trim written mid-count would
+// bend the ramp of the frame that is running.
 `timescale 1ns / 1ps
 
 module etal_ctrl (
     input  logic       clk,     // 12.8 MHz, VDDD
     input  logic       rst_n,   // asynchronous reset, active low
     input  logic       tst,     // test mode request, takes effect at the next frame start
-    input  logic [3:0] trim,    // ramp trim
+    input  logic [3:0] trim,    // ramp trim, takes effect at the next frame start
     input  logic       cmp,     // comparator (through etal_lsd), asynchronous: 1 when vramp > vhold
     output logic       smp,     // 1 = track (to etal_lsu -> etal_smp)
     output logic       rrst,    // 1 = ramp reset (to etal_lsu -> etal_ramp)
     output logic       tst_o,   // test mode for the whole frame (to etal_lsu -> etal_tmux)
-    output logic [3:0] trim_o,  // registered trim (to etal_lsu -> etal_ramp)
+    output logic [3:0] trim_o,  // trim for the whole frame (to etal_lsu -> etal_ramp)
     output logic [9:0] code,    // result of the last frame, updated at clock 1260
     output logic       eoc      // one clock pulse at clock 1260, none in the first frame
 );
@@ -67,10 +68,10 @@ module etal_ctrl (
     end
   end
 
-  // trim follows its input, one clock late
+  // trim at frame start only
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) trim_o <= 4'd0;
-    else trim_o <= trim;
+    else if (fnext == 11'd0) trim_o <= trim;
   end
 
   // two-flop synchroniser of the asynchronous comparator output

@@ -3,7 +3,8 @@
 // How: a 12.8 MHz clock; reset, then six frames. In each frame cmp rises (asynchronously, 17 ns
 // after an edge) at a chosen clock, or never. With the two-flop synchroniser, cmp rising in
 // clock 234 + n gives code n. The bench checks, at every falling edge (mid-period): smp, rrst
-// against the frame table; tst_o against tst at frame start; trim_o; no X on any output after
+// against the frame table; tst_o and trim_o against tst and trim at frame start (trim is also
+// written mid-count, at count 500, and must wait for the next frame); no X on any output after
 // reset; eoc one clock wide at clock 1260 and never in the first frame; code at the frame end.
 // It prints "failures = N" and "checks = N" and ends with $fatal when a check failed.
 `timescale 1ns / 1ps
@@ -25,6 +26,7 @@ module etal_ctrl_tb;
   int k = -1;  // clock of the frame now running, as the bench counts it (-1: in reset)
   int frame = 0;  // frames started since reset (1 = the first)
   logic tst_at_start = 1'b0;
+  logic [3:0] trim_at_start = 4'd0;
   int eoc_seen = 0;
 
   task automatic check(input bit ok, input string what);
@@ -42,6 +44,7 @@ module etal_ctrl_tb;
         k = 0;
         frame++;
         tst_at_start = tst;
+        trim_at_start = trim;
       end else k++;
     end
   end
@@ -54,11 +57,12 @@ module etal_ctrl_tb;
       check(smp == (k < 200), $sformatf("smp = %b", smp));
       check(rrst == (k < 216 || k >= 1260), $sformatf("rrst = %b", rrst));
       check(tst_o == tst_at_start, $sformatf("tst_o = %b", tst_o));
+      check(trim_o == trim_at_start, $sformatf("trim_o = %0d, loaded %0d", trim_o, trim_at_start));
       check(eoc == (k == 1260 && frame > 1), $sformatf("eoc = %b", eoc));
       if (eoc) eoc_seen++;
     end else begin
-      check(smp == 1'b0 && rrst == 1'b1 && eoc == 1'b0 && code == 10'd0 && tst_o == 1'b0,
-            "reset values");
+      check(smp == 1'b0 && rrst == 1'b1 && eoc == 1'b0 && code == 10'd0 && tst_o == 1'b0
+            && trim_o == 4'd0, "reset values");
     end
   end
 
@@ -75,12 +79,14 @@ module etal_ctrl_tb;
       if (rise_at >= 0 && k == rise_at) begin
         #16 cmp = 1'b1;
       end
+      // trim written mid-count: trim_o must keep the frame's value (checked mid-period)
+      if (k == 736) #30 trim = trim + 4'd5;
     end
     #1;
     check(code == 10'(expect_code), $sformatf("code = %0d, expected %0d", code, expect_code));
     $display("frame %0d: cmp rises in clock %0d -> code %0d (expected %0d), eoc %b",
              frame, rise_at, code, expect_code, eoc);
-    check(trim_o == trim, "trim_o does not follow trim");
+    check(trim_o == trim_at_start && trim_o != trim, "trim_o moved within the frame");
     @(posedge clk);
     #1 cmp = 1'b0;
     // comparator output balanced near mid-rail during reset: let cmp toggle before the window
