@@ -186,10 +186,10 @@ def controller(lib: str, tst: int, trim: int, clock_file: str | None = None) -> 
         "+ [dsmp drrst dtsto do3 do2 do1 do0 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc] ctrl",
         f".model ctrl d_cosim simulation=\"{lib}\"",
         "adacc [dsmp drrst dtsto do3 do2 do1 do0] [bsmp brrst btst bt3 bt2 bt1 bt0] dbr",
-        ".model dbr dac_bridge out_low=0 out_high={vddd}",
+        ".model dbr dac_bridge out_low=0 out_high={vddd} t_rise=3n t_fall=3n",
         kit_drivers(("bsmp", "brrst", "btst", "bt3", "bt2", "bt1", "bt0")),
         "adacr [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 eoc] rbr",
-        ".model rbr dac_bridge out_low=0 out_high=1",
+        ".model rbr dac_bridge out_low=0 out_high=1 t_rise=10n t_fall=10n",
         "Bcode code 0 V = 512*v(c9)+256*v(c8)+128*v(c7)+64*v(c6)+32*v(c5)+16*v(c4)+8*v(c3)"
         "+4*v(c2)+2*v(c1)+v(c0)",
     ]

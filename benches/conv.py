@@ -29,13 +29,15 @@ rises_strictly (DR-1). A failed run, measure or check exits non-zero.
 
 The controller's clock enters as a d_source event list (the 12.8 MHz edges): an analog pulse
 through an adc_bridge puts four breakpoints a clock into the analog time step (34 k time points
-a frame, 100 s); the events alone, with a 5 ns time-step ceiling, take 23 k points and 58 s (with
-a 10 or 20 ns ceiling the step collapsed at the ramp's reset, clock 1260).
+a frame, 100 s). With the events alone and a 20 ns time-step ceiling a frame takes about 45 s;
+the controller's bridges then need edges of 3 ns (controls, into the kit buffers) and 10 ns (code
+bits), or the step collapses at clock 1260, where they all switch (doc/failures/701).
 
 A mismatch sample (the conv_linearity_mismatch row) runs the trim search and the frames of
 0.2, 1.3, 1.9 and 2.4 V only, and prints the linearity figures.
 
-Frames run in a fixed pool of WORKERS ngspice processes, one thread and one folder each.
+Frames run in a fixed pool of WORKERS ngspice processes (5; ETAL_WORKERS sets fewer on a shared
+machine), one thread and one folder each.
 """
 from __future__ import annotations
 
@@ -53,7 +55,7 @@ from channel import (CMP_LOAD, T_CLK, T0, BenchError, adc_instance, build_contro
                      supplies, trim_sources, write_clock)
 from etal import linearity  # noqa: E402
 
-WORKERS = 5
+WORKERS = int(os.environ.get("ETAL_WORKERS", "5"))
 TRIM_LIMIT_CLOCKS = 1040     # release to 2.6 V, clocks
 V_TOP = 2.6
 LEVELS = [0.0, 0.1, 0.2, 1.3, 1.9, 2.4, 2.5, 2.8]
@@ -140,7 +142,7 @@ Vin vin_s 0 pwl(0 0 1u {vin})
 .save v(code) v(xadc.cmp_h) v(xadc.bin) v(xadc.vhold) v(vdda) v(vin) v(rrst) v(smp) v(vddd)
 .control
 set num_threads=1
-tran 5n {t_stop:.6g} 0 5n uic
+tran 20n {t_stop:.6g} 0 20n uic
 meas tran vdda_v find v(vdda) at={t_trk:.6g}
 meas tran vddd_v find v(vddd) at={t_trk:.6g}
 let hd = vddd_v/2
