@@ -1,14 +1,20 @@
 # ETAL: 10-bit 10 kS/s single-slope ADC channel, IHP SG13G2.
 #   make            build everything from source (controller for d_cosim, its Icarus bench,
 #                   the synthesised gate netlist)
-#   make test       what CI runs: the Python tests, the controller's self-check, then
-#                   `signoff run` on signoff/etal.toml (the project's sign-off)
+#   make test       what CI runs: the Python tests, the controller's self-check, the
+#                   layout rule check, then `signoff run` on signoff/etal_buf.toml (the drawn
+#                   buffer) and signoff/etal.toml (the channel): the project's sign-off
 #   make conv       one conversion run at typical (trim search, then one frame a level)
+#   make crossings  each block's shortest bench once at the corners' crossings, outside CI
+#                   (build/crossings/crossings.md; the results are kept in doc/crossings.md)
 #   make pytest     the Python measurements' tests only
 #   make signoff    the whole sign-off run only
+#   make layout     the buffer's GDS (Magic script, then the IHP fix-up) in build/layout
+#   make extract    the buffer's extracted netlist for the channel's benches (build/extracted)
+#   make layout-rules  the project's LU.b and wide-line spacing check on that GDS
 PYTHON ?= python3
 
-all: cosim tb-build flow-netlist
+all: cosim tb-build flow-netlist layout extract
 
 cosim:
 	$(MAKE) -C benches/cosim
@@ -26,14 +32,41 @@ tb-check:
 	$(MAKE) -C tb check
 
 signoff: all
+	signoff run signoff/etal_buf.toml
 	signoff run signoff/etal.toml
+
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/etal_buf.gds
+
+build/layout/etal_buf.gds: layout/etal_buf.tcl layout/gds_fixup.py
+	mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/etal_buf_raw.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/etal_buf.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	grep -q "^etal_buf: " build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/gds_fixup.py build/layout/etal_buf_raw.gds $@
+
+# the channel's view of the drawn buffer: Magic's extraction (signoff extract) with the layout's
+# parallel units merged into one device each (layout/merge_units.py, doc/failures/406)
+extract: build/extracted/etal_buf_merged.spice
+
+build/extracted/etal_buf_merged.spice: build/layout/etal_buf.gds layout/merge_units.py ip/etal_buf.spice
+	signoff extract signoff/etal_buf.toml etal_buf
+	$(PYTHON) layout/merge_units.py build/extracted/etal_buf.spice $@
+
+layout-rules: layout
+	$(PYTHON) -m etal.layout_rules build/layout/etal_buf.gds
 
 conv: all
 	signoff sim signoff/etal.toml conv --corner typ --samples 0
 
-test: pytest tb-check signoff
+crossings:
+	$(PYTHON) benches/crossings.py --config signoff/etal.toml --out build/crossings
+
+test: pytest tb-check layout-rules signoff
 
 clean:
 	rm -rf build
 
-.PHONY: all cosim tb-build flow-netlist pytest tb-check signoff conv test clean
+.PHONY: all cosim tb-build flow-netlist layout extract layout-rules pytest tb-check signoff conv crossings test clean

@@ -113,10 +113,13 @@ def adc_instance() -> str:
     return "Xadc vdda 0 vddd vin smp rrst tst t3 t2 t1 t0 cmp etal_adc\n"
 
 
-def supplies(t_up: float = 1e-6) -> str:
-    """VDDA and VDDD rise together from 0 over t_up, each through 1 Ohm; the input pin through
-    1 kOhm from a bench source (vin_s), as a sensor divider's output would drive it."""
-    return (f"Vdda vdda_s 0 pwl(0 0 {t_up:g} {{vdd}})\n"
+def supplies(t_up: float = 1e-6, vdda_late: float = 0.0) -> str:
+    """VDDA and VDDD rise from 0 over t_up, each through 1 Ohm, VDDA vdda_late seconds after
+    VDDD; the input pin through 1 kOhm from a bench source (vin_s), as a sensor divider's
+    output would drive it."""
+    vdda = (f"pwl(0 0 {t_up:g} {{vdd}})" if vdda_late <= 0 else
+            f"pwl(0 0 {vdda_late:g} 0 {vdda_late + t_up:g} {{vdd}})")
+    return (f"Vdda vdda_s 0 {vdda}\n"
             "Rdda vdda_s vdda 1\n"
             f"Vddd vddd_s 0 pwl(0 0 {t_up:g} {{vddd}})\n"
             "Rddd vddd_s vddd 1\n"
@@ -161,6 +164,32 @@ def write_clock(path: str, t_stop: float) -> str:
             t = 0.5e-9 + k * T_CLK
             fh.write(f"{t:.12e} 1s\n{t + T_CLK / 2:.12e} 0s\n")
     return path
+
+
+def edge_breakpoints(t_stop: float) -> str:
+    """A source of no consequence whose PWL corners put analog breakpoints at the clock edges
+    where the controller's outputs change (clocks 0, 200, 216 and 1260 of each frame). With a
+    20 ns step ceiling and no breakpoint there, the step collapsed at clock 1260 in some frames
+    (doc/failures/701)."""
+    points = ["0 0"]
+    frame = 0
+    while T0 + frame * 1280 * T_CLK < t_stop:
+        for k in (0, 200, 216, 1260):
+            t = T0 + (frame * 1280 + k) * T_CLK
+            if t < t_stop:
+                points += [f"{t - 2e-9:.9e} 0", f"{t:.9e} 0", f"{t + 1e-9:.9e} 0"]
+        frame += 1
+    return f"Vbrk brk 0 pwl({' '.join(points)})\nRbrk brk 0 1k\n"
+
+
+def startup_steps(t_end: float = 6e-6, step: float = 10e-9) -> str:
+    """A source of no consequence whose PWL corners, every `step` up to `t_end`, hold the time
+    step to 10 ns while the supplies rise and the bias starts. With a 20 ns ceiling alone a
+    ramp run stopped there at ff, 85 C, VDDA 3.0 V ("timestep too small" on etal_bias's loop
+    node, doc/failures/502), and the hold bench at fast, 2.1 V (doc/failures/202)."""
+    n = int(round(t_end / step))
+    points = " ".join(f"{k * step:.4e} 0" for k in range(n + 1))
+    return f"Vbst bst 0 pwl({points})\nRbst bst 0 1k\n"
 
 
 def controller(lib: str, tst: int, trim: int, clock_file: str | None = None) -> str:

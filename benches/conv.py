@@ -4,8 +4,9 @@
 How (architecture, "Benches"; DR-1, 2, 4, 11, 12):
 1. Trim search on the ramp alone. The channel (Xadc) runs with bench controls: the sampler
    tracks, the ramp is held in reset, then rrst falls (through a kit buffer and etal_lsu, as in
-   use) and the ramp runs on C_R, loaded by the comparator. A binary search over the 4-bit trim
-   finds the lowest code (lowest slope) whose ramp reaches 2.6 V within 1040 clocks of the
+   use) and the ramp runs on C_R, loaded by the comparator. A search over the 4-bit trim (a
+   ramp at code 7, then a walk from the code it predicts; trim_find) finds the lowest code
+   (lowest slope) whose ramp reaches 2.6 V within 1040 clocks of the
    release: 20 clocks of lead plus 1024 counts, less about 4 clocks of fixed delay (comparator,
    etal_lsd, the two-flop synchroniser). The top of the range is then never lost and the gain
    lies between 0 and one trim step above nominal.
@@ -20,6 +21,12 @@ How (architecture, "Benches"; DR-1, 2, 4, 11, 12):
    is then near 25 mV, below count 0), so the release's own transient is not taken for a
    crossing.
 
+3. One run of two frames at 1.3 V's trim (RV-7, RV-8): VDDD rises and reset is released as
+   above, but VDDA rises 20 us later; frame 1 converts 2.8 V (the ramp runs to its top and the
+   comparator returns from there), then the input falls to 1.3 V in frame 1's ramp reset and
+   frame 2 converts it. Frame 1 must raise no eoc and frame 2 must; frame 2's code must equal
+   the first frame's code of 1.3 V within 1 LSB (second_frame_diff_lsb).
+
 Prints the trim, each level's code and fractional code, code_err_1v3_lsb (|code(1.3 V) - 502|),
 lin_err_lsb (endpoint fit through 0.2 and 2.4 V, worst of 1.3 and 1.9 V, integer codes) and
 lin_err_frac_lsb (the same on fractional codes), tst_diff_lsb (test-mode code against the code
@@ -31,7 +38,8 @@ The controller's clock enters as a d_source event list (the 12.8 MHz edges): an 
 through an adc_bridge puts four breakpoints a clock into the analog time step (34 k time points
 a frame, 100 s). With the events alone and a 20 ns time-step ceiling a frame takes about 45 s;
 the controller's bridges then need edges of 3 ns (controls, into the kit buffers) and 10 ns (code
-bits), or the step collapses at clock 1260, where they all switch (doc/failures/701).
+bits), and analog breakpoints at the few edges where its outputs change, or the step collapses
+at clock 1260 (doc/failures/701).
 
 A mismatch sample (the conv_linearity_mismatch row) runs the trim search and the frames of
 0.2, 1.3, 1.9 and 2.4 V only, and prints the linearity figures.
@@ -42,6 +50,9 @@ machine), one thread and one folder each.
 from __future__ import annotations
 
 import concurrent.futures as cf
+import fcntl
+import hashlib
+import json
 import math
 import os
 import sys
@@ -51,8 +62,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from channel import (CMP_LOAD, T_CLK, T0, BenchError, adc_instance, build_controller,  # noqa: E402
-                     controller, env, header_text, includes, kit_drivers, need, run_ngspice,
-                     supplies, trim_sources, write_clock)
+                     controller, edge_breakpoints, env, header_text, includes, kit_drivers,
+                     need, run_ngspice, startup_steps, supplies, trim_sources, write_clock)
 from etal import linearity  # noqa: E402
 
 WORKERS = int(os.environ.get("ETAL_WORKERS", "5"))
@@ -80,7 +91,7 @@ Vtst ptst 0 0
 {trim_sources(trim)}
 {kit_drivers(("psmp", "prrst", "ptst", "ptr3", "ptr2", "ptr1", "ptr0"))}
 {CMP_LOAD}
-.save v(rrst) v(xadc.vramp) v(vddd)
+{startup_steps()}.save v(rrst) v(xadc.vramp) v(vddd)
 .control
 set num_threads=1
 tran 10n {t_stop:.6g} 0 20n uic
@@ -94,12 +105,43 @@ meas tran v_end find v(xadc.vramp) at={t_stop - 1e-7:.6g}
 """
 
 
+def shared_run(folder: str, deck_name: str, deck: str, may_fail: tuple[str, ...] = ()) -> dict:
+    """run_ngspice, once a sign-off run for a given deck: a ramp run that another bench or
+    corner of the same run has made (conv, drift, noise, power and trim all search the trim,
+    often on the same header) is read from the run's cache, trim_cache/ beside spec/, which
+    signoff empties with the run. The key is the deck with the cell netlist's path taken out,
+    and the text of the cell netlist and of ip/etal_adc.spice, all without comment lines. A lock on the key makes a second
+    bench wait for the first rather than run the same deck beside it."""
+    netlist = env("SIGNOFF_NETLIST")
+    text = "\n".join(ln for ln in deck.replace(netlist, "@NETLIST@").splitlines()
+                     if not ln.lstrip().startswith("*"))
+    digest = hashlib.sha256(text.encode())
+    for path in (netlist, os.path.join(ROOT, "ip", "etal_adc.spice")):
+        with open(path) as fh:
+            digest.update("\n".join(ln for ln in fh.read().splitlines()
+                                    if not ln.lstrip().startswith("*")).encode())
+    cache = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
+        os.path.abspath(env("SIGNOFF_DIR"))))), "trim_cache")
+    os.makedirs(cache, exist_ok=True)
+    entry = os.path.join(cache, digest.hexdigest()[:32] + ".json")
+    with open(entry + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(entry):
+            with open(entry) as fh:
+                done = json.load(fh)
+            print(f"# {deck_name} in {folder}: the same deck ran in {done['folder']}")
+            return done["vals"]
+        vals = run_ngspice(folder, deck_name, deck, may_fail=may_fail)
+        with open(entry, "w") as fh:
+            json.dump({"folder": folder, "vals": vals}, fh)
+    return vals
+
+
 def ramp_clocks(folder: str, header: str, trim: int, window: int = TRIM_LIMIT_CLOCKS + 60) -> float:
     """Clocks from the release to the ramp reaching 2.6 V at a trim code (inf: not within a
     run of `window` clocks after the release)."""
-    vals = run_ngspice(os.path.join(folder, f"trim_{trim:02d}"), "trim.sp",
-                       trim_deck(header, trim, window),
-                       may_fail=("t_top",))
+    vals = shared_run(os.path.join(folder, f"trim_{trim:02d}"), "trim.sp",
+                      trim_deck(header, trim, window), may_fail=("t_top",))
     t_rel = need(vals, "t_rel", f"trim {trim}")
     if "t_top" not in vals:
         need(vals, "v_end", f"trim {trim}")       # the run reached its end: the ramp is short
@@ -107,14 +149,17 @@ def ramp_clocks(folder: str, header: str, trim: int, window: int = TRIM_LIMIT_CL
     return (vals["t_top"] - t_rel) / T_CLK
 
 
-def trim_search(folder: str, header: str) -> tuple[int, dict[int, float]]:
+def trim_search(folder: str, header: str,
+                seen: dict[int, float] | None = None) -> tuple[int, dict[int, float]]:
     """Lowest trim code whose ramp reaches 2.6 V within TRIM_LIMIT_CLOCKS (binary search: the
-    slope rises with the code). Returns (code, {code: clocks}); code 15 if none reaches."""
-    seen: dict[int, float] = {}
+    slope rises with the code). `seen` holds runs already made. Returns (code, {code:
+    clocks}); code 15 if none reaches."""
+    seen = dict(seen or {})
     lo, hi = 0, 15
     while lo < hi:
         mid = (lo + hi) // 2
-        seen[mid] = ramp_clocks(folder, header, mid)
+        if mid not in seen:
+            seen[mid] = ramp_clocks(folder, header, mid)
         if seen[mid] <= TRIM_LIMIT_CLOCKS:
             hi = mid
         else:
@@ -122,6 +167,45 @@ def trim_search(folder: str, header: str) -> tuple[int, dict[int, float]]:
     if lo not in seen:
         seen[lo] = ramp_clocks(folder, header, lo)
     return lo, seen
+
+
+def trim_walk(folder: str, header: str, start: int,
+              seen: dict[int, float] | None = None) -> tuple[int, dict[int, float]]:
+    """The same code as trim_search, found by walking from `start`: down while the code below
+    reaches 2.6 V in time, or up while the code does not (two ramp runs when `start` is right,
+    against four or five of the binary search). `seen` holds runs already made. Returns
+    (code, {code: clocks}); code 15 if none reaches."""
+    seen = dict(seen or {})
+    if not 0 <= start <= 15:
+        raise BenchError(f"trim walk: start code {start} outside 0 to 15")
+
+    def reaches(k: int) -> bool:
+        if k not in seen:
+            seen[k] = ramp_clocks(folder, header, k)
+        return seen[k] <= TRIM_LIMIT_CLOCKS
+
+    code = start
+    if reaches(code):
+        while code > 0 and reaches(code - 1):
+            code -= 1
+    else:
+        while not reaches(code) and code < 15:
+            code += 1
+    return code, seen
+
+
+TRIM_STEP = 1.0485           # the trim's nominal step, for the walk's first guess only
+
+
+def trim_find(folder: str, header: str) -> tuple[int, dict[int, float]]:
+    """trim_search's code in fewer ramp runs: a ramp at code 7, then a walk from the code its
+    clocks predict at steps of 4.85 % (two or three runs when the guess is right, against
+    four or five), or the binary search when code 7 does not reach 2.6 V within its run."""
+    seen = {7: ramp_clocks(folder, header, 7)}
+    if not math.isfinite(seen[7]):
+        return trim_search(folder, header, seen)
+    start = 7 + math.ceil(math.log(seen[7] / TRIM_LIMIT_CLOCKS) / math.log(TRIM_STEP))
+    return trim_walk(folder, header, min(max(start, 0), 15), seen)
 
 
 # ---- frames -----------------------------------------------------------------------------------
@@ -138,7 +222,7 @@ def frame_deck(header: str, ctrl_lib: str, trim: int, vin: str, tst: int, label:
 {includes(ROOT)}
 {adc_instance()}{supplies()}
 Vin vin_s 0 pwl(0 0 1u {vin})
-{controller(ctrl_lib, tst, trim, clock_file)}
+{controller(ctrl_lib, tst, trim, clock_file)}{edge_breakpoints(t_stop)}
 .save v(code) v(xadc.cmp_h) v(xadc.bin) v(xadc.vhold) v(vdda) v(vin) v(rrst) v(smp) v(vddd)
 .control
 set num_threads=1
@@ -184,13 +268,65 @@ def run_frame(folder: str, header: str, ctrl_lib: str, trim: int, name: str, vin
     return vals
 
 
+# ---- a second frame after a late supply and a full-scale step (RV-7, RV-8) -------------------
+
+VDDA_LATE = 20e-6            # VDDA starts to rise 20 us after VDDD, with rst_n released at 4 us
+V_FULL = 2.8                 # frame 1 converts over-range: the ramp runs to its top
+
+
+def sequence_deck(header: str, ctrl_lib: str, trim: int, clock_file: str) -> str:
+    t_step = T0 + 1270 * T_CLK           # the input falls to 1.3 V in frame 1's ramp reset
+    t_end1 = T0 + 1279.5 * T_CLK
+    t_eoc2 = T0 + (1280 + 1260.5) * T_CLK
+    t_code = T0 + (1280 + 1262) * T_CLK
+    t_stop = t_code + 0.2e-6
+    write_clock(clock_file, t_stop)
+    return f"""etal conv: late VDDA, full-scale frame, then 1.3 V
+{header}
+{includes(ROOT)}
+{adc_instance()}{supplies(vdda_late=VDDA_LATE)}
+Vin vin_s 0 pwl(0 0 {VDDA_LATE:.6g} 0 {VDDA_LATE + 1e-6:.6g} {V_FULL} {t_step:.6g} {V_FULL} {t_step + 1e-7:.6g} 1.3)
+{controller(ctrl_lib, 0, trim, clock_file)}{edge_breakpoints(t_stop)}
+.save v(code) v(eoc) v(vdda) v(vddd)
+.control
+set num_threads=1
+tran 20n {t_stop:.6g} 0 20n uic
+meas tran eoc_frame1 max v(eoc) from={T0:.6g} to={t_end1:.6g}
+meas tran code_frame1 find v(code) at={T0 + 1262 * T_CLK:.6g}
+meas tran eoc_frame2 find v(eoc) at={t_eoc2:.6g}
+meas tran code find v(code) at={t_code:.6g}
+.endc
+.end
+"""
+
+
+def run_sequence(folder: str, header: str, ctrl_lib: str, trim: int) -> dict:
+    """Frame 1 sees VDDA come up 20 us after VDDD and the controller, and converts 2.8 V; frame 2
+    converts 1.3 V. Frame 1 must raise no eoc (the bias is still settling) and frame 2 must."""
+    run_dir = os.path.join(folder, "sequence")
+    os.makedirs(run_dir, exist_ok=True)
+    vals = run_ngspice(run_dir, "sequence.sp",
+                       sequence_deck(header, ctrl_lib, trim, os.path.join(run_dir, "clock.txt")))
+    for k in ("eoc_frame1", "code_frame1", "eoc_frame2", "code"):
+        need(vals, k, "sequence")
+    if vals["eoc_frame1"] > 0.5:
+        raise BenchError("sequence: eoc rose in the first frame after reset, with VDDA still settling")
+    if vals["eoc_frame2"] < 0.5:
+        raise BenchError("sequence: no eoc at clock 1260 of the second frame")
+    c = vals["code"]
+    if abs(c - round(c)) > 0.01 or not 0 <= c <= 1023:
+        raise BenchError(f"sequence: the code read back is not a 10-bit integer: {c}")
+    vals["code"] = float(round(c))
+    return vals
+
+
 def main() -> int:
     folder = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     header = header_text()
     ctrl_lib = build_controller(folder, ROOT)
 
-    trim, seen = trim_search(folder, header)
+    trim, seen = trim_find(folder, header)
     for k in sorted(seen):
         print(f"# trim {k}: release to {V_TOP} V in {seen[k]:.1f} clocks (limit {TRIM_LIMIT_CLOCKS})")
     if seen[trim] > TRIM_LIMIT_CLOCKS:
@@ -210,6 +346,8 @@ def main() -> int:
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futs = {pool.submit(run_frame, folder, header, ctrl_lib, trim, n, v, t): n
                 for n, v, t in jobs}
+        if not sample:
+            futs[pool.submit(run_sequence, folder, header, ctrl_lib, trim)] = "sequence"
         for f in cf.as_completed(futs):
             res[futs[f]] = f.result()
 
@@ -248,6 +386,11 @@ def main() -> int:
     print(f"zero_reads_0 = {int(codes[0.0] == 0)}")
     print(f"over_reads_1023 = {int(codes[2.8] == 1023)}")
     print(f"rises_strictly = {int(linearity.rises_strictly(codes))}")
+    seq = res["sequence"]
+    print(f"# sequence: VDDA {VDDA_LATE * 1e6:g} us after VDDD, frame 1 at {V_FULL} V reads"
+          f" {int(round(seq['code_frame1']))} without eoc, frame 2 at 1.3 V reads {int(seq['code'])}")
+    print(f"code_second_1v3 = {int(seq['code'])}")
+    print(f"second_frame_diff_lsb = {abs(seq['code'] - codes[1.3]):.0f}")
     return 0
 
 

@@ -49,7 +49,7 @@ def main() -> int:
     trim_header = at_trim_conditions(header)
     ctrl_lib = build_controller(folder, ROOT)
 
-    trim, seen = conv.trim_search(os.path.join(folder, "at_trim"), trim_header)
+    trim, seen = conv.trim_find(os.path.join(folder, "at_trim"), trim_header)
     for k in sorted(seen):
         print(f"# at 27 C, 3.3 V: trim {k} reaches {conv.V_TOP} V in {seen[k]:.1f} clocks")
     if seen[trim] > conv.TRIM_LIMIT_CLOCKS:

@@ -5,14 +5,18 @@ etal headroom: ramp, buffer and comparator stay linear up to 2.73 V (the top cod
 * 1. etal_ramp at trim 15 (its highest current), released from reset: the
 *    line through its crossings of 0.5 and 2.0 V predicts when it reaches 2.6 and 2.73 V;
 *    the ramp's shortfall there, in LSB, is its bow (budget 0.10 LSB, architecture "Linearity").
-* 2. etal_buf as the unity-gain follower it is (its sampler tracking onto C_H, 50 fF of
-*    comparator input), a DC sweep 2.3 to 2.8 V: the change of its error from 2.5 to 2.73 V.
+* 2. etal_buf as the unity-gain follower it is, loaded by its next stages (etal_smp tracking
+*    onto C_H, etal_ramp in reset with its balance switch to etal_cmp's inp; the comparator's
+*    inn at VSSA keeps it decided), on a second etal_bias, a DC sweep 2.3 to 2.8 V: the change
+*    of its error from 2.5 to 2.73 V.
 * 3. etal_cmp on the channel's 31.9 mV/us ramp (through 1 kOhm) against a held level (10 kOhm
 *    onto 4 pF) at 2.5 and 2.73 V: the change of its delay (budget 12 ns over CM, DR-6).
-* The three blocks take their bias from one etal_bias, as in the channel.
+* Parts 1 and 3 take their bias from one etal_bias, as in the channel; part 2 from another.
 .param lev=2.5
 Vdd vdda 0 {vdd}
-Xbias vdda 0 ibb ibc ibr etal_bias
+* -- bias of parts 1 and 3; its buffer output ends in etal_buf's input diode size
+Xbias vdda 0 ibb1 ibc ibr etal_bias
+XMLb ibb1 ibb1 vdda vdda sg13_hv_pmos w=80u l=2u ng=2 as=27.2p ad=27.2p ps=161.36u pd=161.36u
 * -- 1. ramp
 Vrr rrst_h 0 pwl(0 {vdd} 3u {vdd} 3.005u 0)
 Vrrb rrst_hb 0 pwl(0 0 3u 0 3.005u {vdd})
@@ -21,9 +25,13 @@ Vbal bal 0 1.3
 Cload rout 0 0.2p
 * -- 2. buffer
 Vin inp 0 2.5
+* -- bias of part 2
+Xbias2 vdda 0 ibb ibc2 ibr2 etal_bias
 Xbuf vdda 0 inp bout bout ibb etal_buf
 Xsmp vdda 0 bout vh vdda 0 etal_smp
-Cbl bout 0 50f
+Xramp2 vdda 0 vr2 bout vdda 0 0 vdda vdda vdda ibr2 etal_ramp
+Xcmp2 vdda 0 vr2 0 cout2 ibc2 etal_cmp
+Ccl2 cout2 0 10f
 * -- 3. comparator
 Vlev levs 0 {lev}
 Rh levs inn 10k

@@ -6,15 +6,18 @@ How (architecture, "Pre-balanced comparator"; design review DR-5): the whole ana
 through kit sg13g2_buf_1 cells and etal_lsu as in use (no controller needed): the supplies rise
 from 0 V over 1 us, the input pin is driven through 1 kOhm, the sampler tracks until T_SMP, holds
 for 16 clocks (1.25 us, clocks 200-215 of a frame) with the comparator balanced on the buffer,
-then rrst falls and the ramp runs on C_R at trim 7 (near the nominal 31.9 mV/us; the figures are
-nonlinear parts, which a fixed trim does not move to first order). A run stops once the
+then rrst falls and the ramp runs on C_R at trim TRIM (the code nearest the nominal 31.9 mV/us at
+typical; the figures are nonlinear parts, which a fixed trim does not move to first order). A run stops once the
 comparator's output has risen past 90 % of VDDA after the release, so no level simulates more
 than it needs; one with no decision within 160 us of the release fails.
 
 At each of 25 levels 0.1 to 2.5 V:
-- hold error = vhold at the crossing (vramp = vhold at the comparator's inputs) minus vhold
-  when smp falls (smp_h through VDDA/2): the sampler's pedestal and every charge that the
-  comparator's hold-side gates move between hold and crossing;
+- hold error = vhold at the crossing (vramp = vhold at the comparator's inputs) minus the held
+  reference, bout just before either side of the sampler's gate starts to open (smp_hb past
+  5 % of VDDA rising or smp_h past 95 % falling, whichever comes first; etal.hold.held_reference:
+  etal_lsu's complement leads on a falling input, so the PMOS opens before smp_h reaches VDDA/2):
+  the sampler's whole pedestal and every charge that the comparator's hold-side gates move
+  between hold and crossing;
 - crossing time = the crossing minus the ramp release (rrst_h through VDDA/2), against
   C_R*v/I_R: a straight line in v if the comparator's gate charge returns at the crossing.
 Printed: the nonlinear part of each (worst residual after a least-squares line over the 25
@@ -22,8 +25,9 @@ levels, etal.hold; the per-level table is hold_table.txt in the run folder): hol
 LSB (2.490 mV) and tcross_nl_lsb in clocks (78.125 ns, one
 code); beside them the part of the hold error that comes after the balanced hold alone
 (hold_bal_nl_lsb: vhold at the crossing minus vhold just before the release, the pre-balance
-term of the linearity budget) and the part before it (hold_ped_nl_lsb: the sampler's pedestal
-and what moves vhold while the comparator is balanced), the comparator decision's time (tdec_nl_lsb, which adds the
+term of the linearity budget) and the part before it (hold_ped_nl_lsb: vhold just before the
+release minus the held reference, the sampler's pedestal and what moves vhold while the
+comparator is balanced), the comparator decision's time (tdec_nl_lsb, which adds the
 comparator's delay change, budgeted under DR-6), the fitted ramp slope and the pedestal's mean.
 The crossing time excludes the comparator's delay; it includes the ramp's own bow.
 
@@ -41,12 +45,13 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from channel import (CMP_LOAD, T_CLK, BenchError, adc_instance, env, header_text,  # noqa: E402
-                     includes, kit_drivers, need, run_ngspice, supplies, trim_sources)
+                     includes, kit_drivers, need, run_ngspice, startup_steps, supplies,
+                     trim_sources)
 from etal import hold  # noqa: E402
 
 WORKERS = int(os.environ.get("ETAL_WORKERS", "3"))
 LEVELS = [round(0.1 * i, 1) for i in range(1, 26)]
-TRIM = 7
+TRIM = 7                      # the typical corner's searched code, 32.1 mV/us
 T_SMP = 18e-6                 # smp falls: 17 us of tracking after the supplies are up
 T_REL = T_SMP + 16 * T_CLK    # rrst falls 16 clocks later, as at clock 216 of a frame
 T_MAX = T_REL + 160e-6        # no crossing by then (half the nominal slope at 2.5 V): fail
@@ -67,7 +72,8 @@ Vtst ptst 0 0
 {kit_drivers(("psmp", "prrst", "ptst", "ptr3", "ptr2", "ptr1", "ptr0"))}
 * -- the synchroniser flop's input on etal_lsd's output, as in use
 {CMP_LOAD}
-.save v(vdda) v(xadc.smp_h) v(xadc.rrst_h) v(xadc.vhold) v(xadc.vramp) v(xadc.cmp_h)
+.save v(vdda) v(xadc.smp_h) v(xadc.smp_hb) v(xadc.bout) v(xadc.rrst_h) v(xadc.vhold)
++ v(xadc.vramp) v(xadc.cmp_h)
 .control
 set num_threads=1
 * the run stops once the comparator's output (3.3 V side) passes 90 % of VDDA after the
@@ -79,7 +85,12 @@ meas tran vdda_v find v(vdda) at={T_SMP - 1e-6:.6g}
 let ha = vdda_v/2
 let dx = v(xadc.vramp) - v(xadc.vhold)
 meas tran t_smp when v(xadc.smp_h)=ha fall=1 from={T_SMP - 0.5e-6:.6g}
-meas tran v_smp find v(xadc.vhold) when v(xadc.smp_h)=ha fall=1 from={T_SMP - 0.5e-6:.6g}
+let hb0 = 0.05*vdda_v
+let h0 = 0.95*vdda_v
+meas tran t_hb0 when v(xadc.smp_hb)=hb0 rise=1 from={T_SMP - 0.5e-6:.6g}
+meas tran v_hb0 find v(xadc.bout) when v(xadc.smp_hb)=hb0 rise=1 from={T_SMP - 0.5e-6:.6g}
+meas tran t_h0 when v(xadc.smp_h)=h0 fall=1 from={T_SMP - 0.5e-6:.6g}
+meas tran v_h0 find v(xadc.bout) when v(xadc.smp_h)=h0 fall=1 from={T_SMP - 0.5e-6:.6g}
 meas tran t_rel when v(xadc.rrst_h)=ha fall=1 from={T_REL - 0.5e-6:.6g}
 meas tran v_bal find v(xadc.vhold) when v(xadc.rrst_h)=ha fall=1 from={T_REL - 0.5e-6:.6g}
 meas tran t_x when dx=0 rise=1 from={t_from:.6g}
@@ -93,11 +104,15 @@ meas tran t_dec when v(xadc.cmp_h)=ha rise=1 from={t_from:.6g}
 def run_level(folder: str, header: str, vdd: float, v: float) -> dict:
     name = f"level_{v:.1f}V"
     vals = run_ngspice(os.path.join(folder, name), "hold.sp", level_deck(header, vdd, v))
-    for k in ("vdda_v", "t_smp", "v_smp", "t_rel", "v_bal", "t_x", "v_x", "t_dec"):
+    for k in ("vdda_v", "t_smp", "t_hb0", "v_hb0", "t_h0", "v_h0", "t_rel", "v_bal", "t_x",
+              "v_x", "t_dec"):
         need(vals, k, name)
-    if not vals["t_smp"] < vals["t_rel"] < vals["t_x"] < vals["t_dec"]:
-        raise BenchError(f"{name}: events out of order (smp fall, release, crossing, decision): "
-                         f"{vals['t_smp']:.4g} {vals['t_rel']:.4g} {vals['t_x']:.4g} "
+    vals["t_ref"], vals["v_ref"] = hold.held_reference(vals["t_hb0"], vals["v_hb0"],
+                                                       vals["t_h0"], vals["v_h0"])
+    if not vals["t_ref"] < vals["t_smp"] < vals["t_rel"] < vals["t_x"] < vals["t_dec"]:
+        raise BenchError(f"{name}: events out of order (gate starts to open, smp fall, release, "
+                         f"crossing, decision): {vals['t_ref']:.4g} {vals['t_smp']:.4g} "
+                         f"{vals['t_rel']:.4g} {vals['t_x']:.4g} "
                          f"{vals['t_dec']:.4g} s")
     return vals
 
@@ -115,14 +130,14 @@ def main() -> int:
 
     table = os.path.join(folder, "hold_table.txt")
     with open(table, "w") as fh:
-        fh.write("# etal hold: v_in (V), hold error vhold(crossing) - vhold(smp falls) (V), "
-                 "crossing time from the release (s)\n")
+        fh.write("# etal hold: v_in (V), hold error vhold(crossing) - bout(gate starts to open) "
+                 "(V), crossing time from the release (s)\n")
         for v in LEVELS:
             r = res[v]
-            fh.write(f"{v:.2f} {r['v_x'] - r['v_smp']:.9e} {r['t_x'] - r['t_rel']:.9e}\n")
+            fh.write(f"{v:.2f} {r['v_x'] - r['v_ref']:.9e} {r['t_x'] - r['t_rel']:.9e}\n")
     levels, dv, tx = hold.read_table(table)
     bal = [res[v]["v_x"] - res[v]["v_bal"] for v in LEVELS]
-    ped = [res[v]["v_bal"] - res[v]["v_smp"] for v in LEVELS]
+    ped = [res[v]["v_bal"] - res[v]["v_ref"] for v in LEVELS]
     tdec = [res[v]["t_dec"] - res[v]["t_rel"] for v in LEVELS]
     for v, d, t, b, p, td in zip(levels, dv, tx, bal, ped, tdec):
         print(f"# {v:.1f} V: hold error {d * 1e3:+.4f} mV (pedestal {p * 1e3:+.4f}, after the "

@@ -1,4 +1,7 @@
 etal noise: input-referred channel noise, an estimate from .noise plus kT/C (DR-8)
+*-------------------------------------------------------------------------------
+* noise.sp   channel noise lines at one trim, for etal.noise
+*-------------------------------------------------------------------------------
 * How: ngspice's .noise treats the sampled channel as continuous, so each source of the
 * architecture's noise budget ("Noise budget") is taken once, on the real blocks wired as in
 * etal_adc, at three input levels (0.1 V and 2.5 V, where one input pair runs alone at four
@@ -16,16 +19,19 @@ etal noise: input-referred channel noise, an estimate from .noise plus kT/C (DR-
 *     from the input at typical, linear near balance; the stages after it add noise divided
 *     by that gain); the post refers the output noise, integrated from 1 Hz over the
 *     comparator's own bandwidth, to the input through the gain at 1 Hz.
-*  C  ramp source, mirror and bias: etal_ramp running (rrst = 0, trim 0111) on its own
+*  C  ramp source, mirror and bias: etal_ramp running (rrst = 0) at the trim t3..t0 on its own
 *     etal_bias, its comparator-side output held at the level by a bench source through a 0 V
 *     ammeter; a 1 V/A current-controlled source turns the ammeter current into the .noise
 *     output, so the spectrum is S_I(f) of the current that charges C_R. The post weights it
-*     by the count window sin^2(pi f T)/(pi f C_R)^2, T = 80 us, from 1 Hz.
+*     by the count window sin^2(pi f T)/(pi f C_R)^2 from 1 Hz, T the ramp's time from its
+*     release to the top level at that trim.
 *  D  the capacitances that set kT/C and the window: the hold node (etal_smp holding) and the
 *     ramp node (etal_ramp running, unbiased, seen through its output switch), each fed 1 A
 *     of AC at 10 kHz and held at 1.3 V by a 1 MH inductor: C = -1 / (2 pi f Im Z).
 *  E  a check that rppd makes noise in .noise (kit notes): 350 kOhm of rppd alone; its
 *     noise against 4kT|Z| from 10 kHz to 1 MHz is written for the post to judge.
+* benches/noise.py runs this deck at the trim that the corner's search picks (it sets t3..t0
+* below, and T); run alone, the deck holds trim 7.
 * Supplies are noiseless bench sources; the input's 1 kOhm source resistance is noiseless
 * (the sensor's noise is not the channel's). Every .noise finds its own operating point; the
 * post rejects one that is not the channel's (gain to vhold not 1, comparator gain under 10)
@@ -33,6 +39,17 @@ etal noise: input-referred channel noise, an estimate from .noise plus kT/C (DR-
 * Writes noise_hold_K.txt, noise_cmp_K.txt and noise_ramp_K.txt for level K = 0, 1, 2,
 * caps.txt and rppd.txt.
 .param lev = 0.1
+.param t3 = 0 t2 = 1 t1 = 1 t0 = 1
+
+* -- trim pins of the four ramps at the fixtures' rails (behavioural sources make no noise)
+Bta3 ta3 0 V = {t3}*v(vdda_a)
+Bta2 ta2 0 V = {t2}*v(vdda_a)
+Bta1 ta1 0 V = {t1}*v(vdda_a)
+Bta0 ta0 0 V = {t0}*v(vdda_a)
+Btb3 tb3 0 V = {t3}*v(vdda_b)
+Btb2 tb2 0 V = {t2}*v(vdda_b)
+Btb1 tb1 0 V = {t1}*v(vdda_b)
+Btb0 tb0 0 V = {t0}*v(vdda_b)
 
 * -- noiseless bench supplies: one for A, one for B, C and D, so that each .noise powers only
 * --   the fixture it measures (the others sit at 0 V, their level sources too)
@@ -48,7 +65,7 @@ Xbias_a vdda_a 0 ibb_a ibc_a ibr_a etal_bias
 Xtmux_a vdda_a 0 vin_a bin_a 0 vdda_a etal_tmux
 Xbuf_a vdda_a 0 bin_a bout_a bout_a ibb_a etal_buf
 Xsmp_a vdda_a 0 bout_a vhold_a vdda_a 0 etal_smp
-Xramp_a vdda_a 0 vramp_a bout_a vdda_a 0 0 vdda_a vdda_a vdda_a ibr_a etal_ramp
+Xramp_a vdda_a 0 vramp_a bout_a vdda_a 0 ta3 ta2 ta1 ta0 ibr_a etal_ramp
 Xcmp_a vdda_a 0 vramp_a vhold_a cmph_a ibc_a etal_cmp
 Xlsd_a vdda_a vddd 0 cmph_a cmp_a etal_lsd
 .nodeset v(bout_a)={lev} v(vhold_a)={lev} v(bin_a)={lev}
@@ -60,14 +77,14 @@ Xbias_b vdda_b 0 ibb_b ibc_b ibr_b etal_bias
 Xcmp_b vdda_b 0 inp_b inn_b cout_b ibc_b etal_cmp
 Xlsd_b vdda_b vddd 0 cout_b cmpl_b etal_lsd
 Xbuf_b vdda_b 0 inn_b bout_b bout_b ibb_b etal_buf
-Xramp_b vdda_b 0 vr_b bout_b vdda_b 0 0 vdda_b vdda_b vdda_b ibr_b etal_ramp
+Xramp_b vdda_b 0 vr_b bout_b vdda_b 0 tb3 tb2 tb1 tb0 ibr_b etal_ramp
 
 * ---- C: ramp current into a held node, 1 V per A
 Vlr lvl_c 0 dc {lev} ac 1
 Vam out_c lvl_c 0
 Hi ni_c 0 Vam 1
 Xbias_c vdda_b 0 ibb_c ibc_c ibr_c etal_bias
-Xramp_c vdda_b 0 out_c bout_c 0 vdda_b 0 vdda_b vdda_b vdda_b ibr_c etal_ramp
+Xramp_c vdda_b 0 out_c bout_c 0 vdda_b tb3 tb2 tb1 tb0 ibr_c etal_ramp
 Xbuf_c vdda_b 0 lvl_c bout_c bout_c ibb_c etal_buf
 Xcmp_c vdda_b 0 lvl_c lvl_c cout_c ibc_c etal_cmp
 
@@ -76,7 +93,7 @@ Vld lvl_d 0 dc {lev}
 Xsmp_d vdda_b 0 lvl_d hold_d 0 vdda_b etal_smp
 Lhd hold_d lvl_d 1meg
 Ihd 0 hold_d dc 0 ac 1
-Xramp_d vdda_b 0 rout_d lvl_d 0 vdda_b 0 vdda_b vdda_b vdda_b vdda_b etal_ramp
+Xramp_d vdda_b 0 rout_d lvl_d 0 vdda_b tb3 tb2 tb1 tb0 vdda_b etal_ramp
 Lrd rout_d lvl_d 1meg
 Ird 0 rout_d dc 0 ac 1
 
@@ -116,7 +133,7 @@ foreach k 0 1 2
   let s_sw = onoise_n.xsmp_a.xmn.nsg13_hv_nmos ^ 2 + onoise_n.xsmp_a.xmp.nsg13_hv_pmos ^ 2
   let gain = onoise_spectrum / inoise_spectrum
   wrdata noise_hold_{$k}.txt s_tot s_sw gain
-  * B and C with A at 0 V. The ramp source must carry its current (0.46 to 0.81 uA by design)
+  * B and C with A at 0 V. The ramp source must carry its current (0.47 to 0.96 uA by design)
   alter Vdd_a dc = 0
   alter Vin dc = 0
   alter Vdd_b dc = $&const.vdd_on

@@ -257,7 +257,7 @@ def main() -> int:
 
     import conv
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        trim, seen = conv.trim_search(os.path.join(folder, "trim"), header)
+        trim, seen = conv.trim_find(os.path.join(folder, "trim"), header)
         if seen[trim] > conv.TRIM_LIMIT_CLOCKS:
             raise BenchError("no trim code reaches 2.6 V in time")
         TRIM = trim

@@ -3,8 +3,11 @@
 The hold bench converts 25 input levels v_i (0.1 to 2.5 V) with bench controls and reads, at
 each level, a quantity y_i that should be a straight line in v:
 
-- the hold error, vhold at the crossing minus vhold when smp falls (volts): a constant pedestal
-  and a gain term do no harm (the endpoint fit and the trim remove them), a bend does;
+- the hold error, vhold at the crossing minus the held reference (volts): a constant pedestal
+  and a gain term do no harm (the endpoint fit and the trim remove them), a bend does. The
+  reference is the buffer output bout just before either side of the sampler's gate starts to
+  open (held_reference): etal_lsu's complement leads on a falling input, so the PMOS opens
+  before smp_h reaches VDDA/2, and a reference taken there would miss part of the pedestal;
 - the crossing time, from the ramp release to vramp = vhold (seconds): ideally C_R*v/I_R
   plus a constant lead.
 
@@ -99,3 +102,17 @@ def read_table(path: str) -> tuple[list[float], list[float], list[float]]:
     if not cols[0]:
         raise ValueError(f"{path}: no levels")
     return cols
+
+
+def held_reference(t_a: float, v_a: float, t_b: float, v_b: float) -> tuple[float, float]:
+    """The (time, value) of the earlier of two events: bout where the first side of the
+    sampler's gate starts to open (smp_hb starting to rise, smp_h starting to fall). Raises
+    ValueError when a time or value is missing or not finite."""
+    nums = []
+    for x in (t_a, v_a, t_b, v_b):
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise ValueError(f"held reference: {x!r} is not a finite number (a measure that failed?)")
+        nums.append(float(x))
+    t_a, v_a, t_b, v_b = nums
+    return (t_a, v_a) if t_a <= t_b else (t_b, v_b)
+

@@ -95,6 +95,20 @@ def window_noise_uv(f: Sequence[float], s_i: Sequence[float], c_farad: float, t_
     return math.sqrt(v2) * 1e6
 
 
+def count_window_s(clocks: float, level: float, v_search: float = 2.6,
+                   t_clk: float = 78.125e-9) -> float:
+    """Count window (s) of a level at a searched trim: the ramp's time from its release to the
+    level, when it reached v_search in `clocks` clock periods,
+
+        T = clocks * t_clk * level / v_search.
+
+    clocks, level and v_search must be positive and finite."""
+    for name, x in (("clocks", clocks), ("level", level), ("v_search", v_search), ("t_clk", t_clk)):
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not (math.isfinite(x) and x > 0):
+            raise ValueError(f"{name} must be a positive number: {x!r}")
+    return clocks * t_clk * level / v_search
+
+
 def noise_sum_uv(lines: Iterable[tuple[str, float]],
                  required: Sequence[str] = ("ktc_hold", "ktc_ramp", "buffer", "comparator",
                                             "ramp")) -> float:

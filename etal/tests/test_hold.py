@@ -105,3 +105,16 @@ def test_missing_or_garbled_input_fails(levels, values):
 def test_a_bad_unit_fails(unit):
     with pytest.raises(ValueError):
         H.nonlinear_part(LEVELS, line(), unit)
+
+
+@pytest.mark.parametrize("a, b, want", [((1.0e-6, 0.30), (1.2e-6, 0.31), (1.0e-6, 0.30)),
+                                        ((1.2e-6, 0.31), (1.0e-6, 0.30), (1.0e-6, 0.30))])
+def test_the_held_reference_is_the_earlier_edge_in_both_orders(a, b, want):
+    assert H.held_reference(*a, *b) == want
+
+
+@pytest.mark.parametrize("args", [(None, 0.3, 1e-6, 0.3), (1e-6, float("nan"), 1e-6, 0.3),
+                                  (1e-6, 0.3, "1e-6", 0.3), (1e-6, 0.3, 1e-6, float("inf"))])
+def test_a_missing_or_garbled_edge_fails(args):
+    with pytest.raises(ValueError):
+        H.held_reference(*args)

@@ -272,3 +272,17 @@ def test_window_integral_on_the_decks_grid():
     s, c, t = 1e-24, 20e-12, 80e-6
     want = math.sqrt(s * t / (2 * c * c)) * 1e6
     assert N.window_noise_uv(F, np.full_like(F, s), c, t) == pytest.approx(want, rel=0.01)
+
+
+def test_count_window_of_a_searched_trim():
+    # 1040 clocks to 2.6 V: the top level 2.5 V is crossed after 78.125 us
+    assert N.count_window_s(1040, 2.5) == pytest.approx(78.125e-6, rel=1e-9)
+    assert N.count_window_s(1040, 1.25) == pytest.approx(39.0625e-6, rel=1e-9)
+    assert N.count_window_s(520, 2.5) == pytest.approx(39.0625e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("args", [(0, 2.5), (-1000, 2.5), (1000, float("nan")), (float("inf"), 2.5),
+                                  ("1000", 2.5), (None, 2.5)])
+def test_count_window_refuses_a_missing_or_garbled_search(args):
+    with pytest.raises(ValueError):
+        N.count_window_s(*args)

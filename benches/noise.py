@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# benches/noise.py   channel noise at the corner's searched trim
+# ------------------------------------------------------------------------------
+"""etal noise: input-referred channel noise, an estimate, at the trim the corner picks (DR-8).
+
+How: the lowest trim code whose ramp reaches 2.6 V within 1040 clocks of its release, as conv's
+trim search finds it, here by conv.trim_find (a ramp at code 7, then a walk from the code it
+predicts); then benches/noise.sp, with its ramps at that code (the deck's
+.param t3 t2 t1 t0 line), under the corner's header and cells; then etal.noise over its tables,
+with the count window of the top level at that code (etal.noise.count_window_s: the ramp's
+time from its release to 2.5 V, from the search's clocks to 2.6 V).
+
+Prints trim_code, window_us and every figure of etal.noise (vn_uv and its lines). A failed
+run, measure or table exits non-zero.
+"""
+from __future__ import annotations
+
+import os
+import re
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from channel import BenchError, env, header_text, run_ngspice, trim_bits  # noqa: E402
+import conv  # noqa: E402
+from etal import noise  # noqa: E402
+
+LEVELS = "0.1,1.3,2.5"
+V_TOP_LEVEL = 2.5
+DECK = os.path.join(ROOT, "benches", "noise.sp")
+_TRIM_PARAM = re.compile(r"(?m)^\.param\s+t3\s*=.*$")
+
+
+def noise_deck(header: str, netlist: str, trim: int) -> str:
+    with open(DECK) as fh:
+        title, body = fh.read().split("\n", 1)
+    t3, t2, t1, t0 = trim_bits(trim)
+    body, n = _TRIM_PARAM.subn(f".param t3 = {t3} t2 = {t2} t1 = {t1} t0 = {t0}", body)
+    if n != 1:
+        raise BenchError(f"{DECK}: expected one '.param t3 = ...' line, found {n}")
+    return f"{title} (trim {trim})\n{header}\n.include {netlist}\n{body}"
+
+
+def main() -> int:
+    folder = env("SIGNOFF_DIR")
+    netlist = env("SIGNOFF_NETLIST")
+    env("SIGNOFF_TEMP")
+    header = header_text()
+
+    trim, seen = conv.trim_find(os.path.join(folder, "trim"), header)
+    for k in sorted(seen):
+        print(f"# trim {k}: release to {conv.V_TOP} V in {seen[k]:.1f} clocks")
+    if seen[trim] > conv.TRIM_LIMIT_CLOCKS:
+        raise BenchError("no trim code reaches 2.6 V in time")
+    window = noise.count_window_s(seen[trim], V_TOP_LEVEL, conv.V_TOP)
+    print(f"trim_code = {trim}")
+    print(f"window_us = {window * 1e6:.3f}")
+
+    vals = run_ngspice(folder, "noise.sp", noise_deck(header, netlist, trim))
+    for k in range(3):
+        if f"ramp_current_{k}_ua" not in vals:
+            raise BenchError(f"the noise deck printed no ramp current at level {k}")
+    sys.stdout.flush()
+    return noise.main(["--levels", LEVELS, "--window", f"{window:.6e}"])
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as exc:
+        print(f"noise: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -31,9 +31,9 @@ gate charge it moves at the ramp's release returns at the crossing.
 | block | file | what it is |
 |---|---|---|
 | etal_bias | ip/etal_bias.spice | Vgs/R self-biased reference on rppd, compensated loop, start-up that turns off |
-| etal_buf | ip/etal_buf.spice | two-stage Miller buffer, complementary pairs, current switches on replica Vgs stacks, 1:3 mirrors |
+| etal_buf | ip/etal_buf.spice, layout/etal_buf.tcl | two-stage Miller buffer, complementary pairs, current switches on replica Vgs stacks, 1:3 mirrors; drawn (170.7 x 365.0 um) |
 | etal_smp | ip/etal_smp.spice | CMOS transmission gate onto a 4 pF cap_cmim |
-| etal_ramp | ip/etal_ramp.spice | cascoded PMOS source with 4-bit trim onto 20 pF, reset, break-before-make balance and ramp switches |
+| etal_ramp | ip/etal_ramp.spice | cascoded PMOS source with a 4-bit ratio trim onto 20 pF, reset, break-before-make balance and ramp switches |
 | etal_cmp | ip/etal_cmp.spice | two-stage continuous-time comparator, NMOS and PMOS input pairs, current-limited output |
 | etal_lsu, etal_lsd | ip/etal_lsu.spice, ip/etal_lsd.spice | level shifters 1.2 V to 3.3 V (true and complement) and back |
 | etal_tmux | ip/etal_tmux.spice | input selector and the rppd test divider with matched switches in both arms |
@@ -87,7 +87,7 @@ failure met on the way has a note in doc/failures/. The datasheet is doc/datashe
 ## Set-up
 
 The project needs the machine's EDA image: ngspice 45 with XSPICE d_cosim, Verilator, Icarus
-Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
+Verilog, Yosys, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
 (`signoff help`). `signoff` judges every figure against the locked rows of the specification;
 its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that
 everything that failed is on signoff/pending).
@@ -127,7 +127,11 @@ SIGNOFF OPEN, everything that failed being on signoff/pending.
 ## Layout of the repository
 
 `ip/` one block a file; `benches/` ngspice decks and the command benches (conv, drift, hold,
-power: Python that writes and runs decks; benches/channel.py holds their shared pieces); `etal/` the Python measurements with their tests in `etal/tests/`;
+noise, power, trim and the crossings: Python that writes and runs decks; benches/channel.py
+holds their shared pieces); `etal/` the Python measurements with their tests in `etal/tests/`;
 `rtl/` the controller; `tb/` its Icarus self-check; `flow/` its synthesis onto sg13g2_stdcell;
-`signoff/` the configuration (etal.toml), the copied locked rows (etal.limits.toml) and the
-pending list; `doc/` the review tables, failure notes and plots.
+`layout/` the buffer's Magic script, its GDS fix-up and the merge of its extracted units;
+`signoff/` the configurations (etal.toml for the channel, etal_buf.toml for the drawn buffer),
+the copied locked rows (etal.limits.toml, etal_buf.limits.toml) and the pending list;
+`tests/faults/` the planted faults; `doc/` the review tables, the crossings, failure notes and
+plots.

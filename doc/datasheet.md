@@ -15,7 +15,7 @@ it says otherwise. Figures of the model, the layout and the flow do not exist ye
 | clk | VDDD | in | 12.8 MHz; a frame is 1280 clocks (100 us) |
 | rst_n | VDDD | in | asynchronous reset; outputs are known during and after it |
 | tst | VDDD | in | test mode: the buffer converts the on-chip divider (VDDA/2) from the next frame |
-| trim[3:0] | VDDD | in | ramp trim, 0 to 15 (slope steps 5.0 % down to 2.9 %) |
+| trim[3:0] | VDDD | in | ramp trim, 0 to 15: I_R = ib (71 + 2 k) / (150 - 3 k), steps of 4.8 to 4.9 %, 2.03:1 over the range; loaded at the frame start |
 | code[9:0], eoc | VDDD | out | result of the last frame; eoc one clock at clock 1260, none in the first frame |
 
 ## Operating conditions and characteristics
@@ -42,6 +42,22 @@ VDDA 3.0 / 3.6 V, and 2.5 V reads 939 to 970.
 
 Not met yet: the crossing time's nonlinear part at the fast corner, 0.125 clock against the
 0.05 of the design review's DR-5 budget (doc/failures/203); the noise stretch (300 uV).
+
+## Power-up and supply dips
+
+The controller runs from VDDD and cannot see VDDA. The first frame after reset raises no eoc,
+so a VDDA that comes up late is covered as long as the bias has settled before the second
+frame starts. The following rules apply:
+
+1. VDDA must have been within 3.0 to 3.6 V for 20 us when the second frame after the release
+   of rst_n starts, 100 us after the release. The bias settles within 11.4 us of VDDA passing
+   90 % (startup row, limit 20 us). VDDA may therefore rise after VDDD and rst_n. The conv
+   bench checks VDDA rising 20 us after VDDD and the release: frame 1 (2.8 V) raises no eoc,
+   and frame 2 (1.3 V) gives the code of a first frame at 1.3 V within 1 LSB.
+2. After a VDDA dip below 3.0 V, hold rst_n low until VDDA has been back in range for 20 us.
+   A frame during which VDDA dipped gives a wrong code with eoc, and the channel has no way
+   to flag it.
+3. Write trim and tst at any time: both are taken at the next frame start.
 
 ## Curves
 

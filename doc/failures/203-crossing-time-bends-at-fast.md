@@ -17,3 +17,8 @@ area and its start-up reworked (failures 005, 006 and 102), 0.125 clock, still w
 (3) Half-size dummy switches on the comparator side of the balance TG, driven the other way,
 to take up its channel charge: 0.173 clock, worse, so they were taken out again. The row stays
 on the pending list with its best figure, 0.113 to 0.125 clock at fast.
+(4) The balance switch's NMOS narrowed from 3 um to 1 um, the PMOS carrying the path above
+|Vtp|, which cuts its channel charge at 0.1 V (about 18 fC at 3.6 V) to a third: hold bench at
+fast on 2026-12-25 with the ratio trim of failure 501 at code 7 (38.5 mV/us), 0.1171 clock
+against 0.1178 with 3 um, still worst at 0.1 V. The switch's channel charge is not the cause;
+the NMOS stays at 3 um (failure 004).
