@@ -22,8 +22,9 @@ reach 2.6 V within 1100 clocks. etal_bias alone at tt: ib_ramp -9.5 % at 85 C, 3
 *Fix.* MN1 now runs at its zero-temperature-coefficient density, so the voltage across the rppd
 resistor no longer falls with temperature. Rows ``fixed_trim_top`` (code of 2.5 V 1015 or less)
 and ``fixed_trim_slope`` (slope change 3 % or less) run the drift bench at every corner and at
-VDDA 3.0 and 3.6 V. Figures (whole sign-off run of 2026-12-25): 2.5 V reads 970 / 966 at typ, 966 / 962 at
-slow and 943 / 939 at fast (VDDA 3.0 / 3.6 V); the slope moves 0.19 to 0.75 %. The same rows
+VDDA 3.0 and 3.6 V. Figures (whole CI run of 2026-12-25 14:51, buffer extracted, ratio trim):
+2.5 V reads 970 / 966 at typ, 935 / 931 at slow and 943 / 939 at fast (VDDA 3.0 / 3.6 V); the
+slope moves 0.13 to 0.69 %. The same rows
 found a second fault: at slow and 3.6 V the buffer latched at power-up (doc/failures/006),
 fixed with limiters in its current switches.
 
@@ -41,20 +42,21 @@ delay on the 31.9 mV/us ramp changes by 0.011 ns (44.3 ns at both levels). The c
 met the tighter budget. The rows ``headroom_ramp`` (0.10 LSB) and ``headroom_comparator``
 (12 ns) keep it at every corner, ``headroom_buffer`` (0.05 LSB) at the slow corner, where the
 case lies: at the fast corner (VDDA 3.6 V) the buffer's PMOS pair hands over between 2.5 and
-2.73 V and its error changes by 0.086 LSB there (whole sign-off run of 2026-12-25), an offset
+2.73 V and its error changes by 0.019 LSB there (0.086 LSB before the buffer's loads changed;
+whole CI run of 2026-12-25 14:51), an offset
 step between input regions that the linearity budget counts (DR-4), not a loss of headroom.
-With etal_bias in the bench (the figures above came from bench bias sources) the whole run
-gives, at typical, slow and fast: ramp bow 0.032 / 0.031 / 0.061 LSB at 2.73 V, comparator
-delay change 3.6 / 0.002 / 0.17 ns.
+With etal_bias in the bench (the figures above came from bench bias sources) the same run
+gives, at typical, slow and fast: ramp bow 0.029 / 0.027 / 0.054 LSB at 2.73 V, comparator
+delay change 3.58 / 0.001 / 0.17 ns.
 
 Review of the first landing: RV-1 to RV-9
 =========================================
 
 The review of the first landing (design review, section "Review of the first landing") found
 nine faults in the channel as first built. The table below gives each with its severity, the fix
-made, the test or run that covers it and its status. Figures come from the whole sign-off run
-@RUN@, with the buffer extracted, unless they say otherwise. RV-10, the reset synchroniser,
-comes with the rest of the logic.
+made, the test or run that covers it and its status. Figures come from the whole CI run of
+2026-12-25 14:51 (``.ci/run`` in a fresh clone of commit 39725a3), with the buffer extracted,
+unless they say otherwise. RV-10, the reset synchroniser, comes with the rest of the logic.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +77,7 @@ comes with the rest of the logic.
        10 ns steps over the bias's start-up (doc/failures/502)
      - ``make crossings`` (doc/crossings.md); project rows trim_cross_spare and function_cross
        (benches/trim.py) at slow and fast
-     - @RV1@
+     - held: trim_cross_spare 1 code to spare at slow and fast, function_cross 20 / 19 LSB; at all eight crossings a code with one to spare and 1.3 V within 17 to 26 LSB (doc/crossings.md)
    * - RV-2
      - offset change over the input range under mismatch: 0.27 to 1.0 LSB over four samples
        against 0.05 nominal, from the comparator's mirror and the buffer's folded-cascode
@@ -87,7 +89,7 @@ comes with the rest of the logic.
        (doc/failures/503)
      - offset bench (benches/offset.sp, etal/offset.py), project row offset_linearity_mismatch
        (3 sigma of 30 samples at typ); conv_linearity_mismatch
-     - @RV2@
+     - partly held: the buffer's part of the residual fell, but offset_linearity_mismatch reads 1.25 LSB against 0.5 and is open (signoff/pending); conv_linearity_mismatch 0.18 to 0.73 LSB over four samples (limit 1.5)
    * - RV-3
      - etal_ctrl loaded trim at any clock: a trim written mid-count read about 15 LSB off at
        2.4 V with eoc raised
@@ -104,7 +106,7 @@ comes with the rest of the logic.
        moved the figure from 0.1178 to 0.1171 clock, so the switch's charge is not the cause and
        the NMOS stays at 3 um
      - hold bench at fast
-     - @RV4@
+     - missed: 0.114 clock at fast after four recorded attempts; open (signoff/pending)
    * - RV-5
      - stab, gm and headroom loaded the buffer with 50 fF; in use it drives the sampler, the
        balance switch and the comparator's input, and the sampler is open at clocks 200 to 215
@@ -113,7 +115,7 @@ comes with the rest of the logic.
      - the three benches load the buffer with etal_smp, etal_ramp in reset and etal_cmp; stab
        adds the case with the sampler open and prints the worse of the two
      - stab (pm_track_deg, pm_open_deg, pm_deg), gm, headroom
-     - @RV5@
+     - held: phase margin 74.5 / 76.2 / 71.9 deg tracking and 82.1 / 83.5 / 79.3 deg with the sampler open (typ / slow / fast, buffer extracted)
    * - RV-6
      - the hold bench took the held value at smp_h = VDDA/2, after the sampler's PMOS had
        started to open (etal_lsu's complement leads)
@@ -121,13 +123,13 @@ comes with the rest of the logic.
      - the reference is bout just before either side of the gate starts to open
        (etal.hold.held_reference, with tests)
      - hold bench (hold_nl_lsb, hold_ped_nl_lsb)
-     - @RV6@
+     - held: hold_error 0.030 / 0.019 / 0.044 LSB (limit 0.05)
    * - RV-7
      - every conversion was the first frame after power-up
      - medium: a frame's memory (C_H, the comparator's return from the top) untested
      - conv runs a second frame at 1.3 V after a frame at 2.8 V
      - project row second_frame (conv.second_frame_diff_lsb, at most 1 LSB) at every corner
-     - @RV7@
+     - held: the second frame reads the first frame's code of 1.3 V at typ, slow and fast (0 LSB)
    * - RV-8
      - VDDD and rst_n up before VDDA, or a VDDA dip mid-frame: codes from an unsettled bias
        could go out with eoc
@@ -137,11 +139,11 @@ comes with the rest of the logic.
        running (the start-up deck has no controller): VDDA rises 20 us after VDDD and the
        release of rst_n
      - conv: the bench fails if frame 1 raises eoc or frame 2 does not; second_frame
-     - @RV8@
+     - held: frame 1 raises no eoc and frame 2 does at typ, slow and fast; rule in doc/datasheet.md
    * - RV-9
      - the noise bench took the ramp line at trim 7 and an 80 us window at every corner
      - low: the noise estimate off by the trim's spread
      - benches/noise.py runs the corner's trim search and sets the deck's trim and the count
        window from it (etal.noise.count_window_s, with tests)
      - noise, noise_stretch
-     - @RV9@
+     - held: trims 7 / 11 / 4, windows 77.8 / 75.1 / 75.5 us; noise 371.3 / 366.1 / 386.0 uV (limit 500)

@@ -5,12 +5,13 @@ corner (as `signoff sim CONFIG gm cmp_delay --corner typ,slow,fast` lays them ou
     GM_DIR/<corner>/gm_table.txt        vcm_V gm_S          (etal.gm, the gm bench's post)
     DELAY_DIR/<corner>/delay_table.txt  level_v delay_ns offset_mv   (benches/cmp_delay.sp)
 and writes doc/plots/gm_vcm.png and doc/plots/cmp_delay.png. Each caption names the run folder,
-the corners and the date of the tables, and says that the figures are from the schematic.
+the corners and the date of the tables, and the view of the cells (--gm-view, --delay-view).
 A missing corner, a missing or garbled table is an error (exit non-zero), never a blank curve.
 
     python3 doc/plots/make_plots.py --gm-dir build/signoff/etal.sim.gm/spec/gm \
         --delay-dir build/signoff/etal.sim.cmp_delay/spec/cmp_delay [--corners typ,slow,fast] \
         [--gm-run TEXT] [--delay-run TEXT]   (the caption's name of each run; default its folder)
+        [--gm-view TEXT] [--delay-view TEXT] (the caption's view of the cells; default Schematic)
 """
 
 import argparse
@@ -60,7 +61,7 @@ def _rel(path):
     return os.path.relpath(os.path.abspath(path), ROOT)
 
 
-def plot_gm(gm_dir, corners, out, run=None, limit=1.4):
+def plot_gm(gm_dir, corners, out, run=None, limit=1.4, view="Schematic"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -81,14 +82,14 @@ def plot_gm(gm_dir, corners, out, run=None, limit=1.4):
     lo = ax.get_ylim()[0]
     ax.set_ylim(lo - 0.12 * (ax.get_ylim()[1] - lo), None)
     run = run or f"run {_rel(gm_dir)}/{{{','.join(corners)}}}"
-    _caption(fig, f"Schematic. gm bench (benches/gm.sp, post etal.gm), {run}, tables of "
+    _caption(fig, f"{view}. gm bench (benches/gm.sp, post etal.gm), {run}, tables of "
              f"{_stamp(paths)}.")
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(out)
     plt.close(fig)
 
 
-def plot_delay(delay_dir, corners, out, run=None):
+def plot_delay(delay_dir, corners, out, run=None, view="Schematic"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -117,7 +118,7 @@ def plot_delay(delay_dir, corners, out, run=None):
     ax2.grid(True, lw=0.3)
     ax2.legend(fontsize=7)
     run = run or f"run {_rel(delay_dir)}/{{{','.join(corners)}}}"
-    _caption(fig, f"Schematic, no mismatch. cmp_delay bench (benches/cmp_delay.sp, post etal.delay), "
+    _caption(fig, f"{view}, no mismatch. cmp_delay bench (benches/cmp_delay.sp, post etal.delay), "
              f"{run}, tables of {_stamp(paths)}.")
     fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(out)
@@ -133,12 +134,16 @@ def main(argv=None):
     ap.add_argument("--out", default=HERE)
     ap.add_argument("--gm-run", default=None, help="caption's name of the gm run (default: its folder)")
     ap.add_argument("--delay-run", default=None, help="caption's name of the cmp_delay run")
+    ap.add_argument("--gm-view", default="Schematic", help="caption's view of the buffer")
+    ap.add_argument("--delay-view", default="Schematic", help="caption's view of the cells")
     args = ap.parse_args(argv)
     corners = [c for c in args.corners.split(",") if c]
     if not corners:
         raise SystemExit("make_plots: no corners")
-    plot_gm(args.gm_dir, corners, os.path.join(args.out, "gm_vcm.png"), args.gm_run)
-    plot_delay(args.delay_dir, corners, os.path.join(args.out, "cmp_delay.png"), args.delay_run)
+    plot_gm(args.gm_dir, corners, os.path.join(args.out, "gm_vcm.png"), args.gm_run,
+            view=args.gm_view)
+    plot_delay(args.delay_dir, corners, os.path.join(args.out, "cmp_delay.png"), args.delay_run,
+               view=args.delay_view)
     for name in ("gm_vcm.png", "cmp_delay.png"):
         size = os.path.getsize(os.path.join(args.out, name))
         if size > 100_000:

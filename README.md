@@ -42,47 +42,66 @@ gate charge it moves at the ramp's release returns at the crossing.
 
 ## Results
 
-Every figure below is from one whole sign-off run, `signoff run signoff/etal.toml` of
-2026-12-25 (report in build/signoff/etal/, not committed), on the schematic: every block in
-transistors from ip/, with junction areas and estimated wire loads; no block is drawn yet.
-Corners: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, wcs passives), fast (ff, 3.6 V, 85 C,
-bcs passives). Rows marked "project" are this project's own (design review, signoff/etal.toml).
+Every figure below is from the whole CI run of 2026-12-25 14:51 (`.ci/run` in a fresh clone
+of commit 39725a3, report in build/signoff/etal/ of that clone, not committed). The buffer is
+extracted: its drawn layout (build/layout/etal_buf.gds), capacitance only, with the layout's
+parallel units merged into one device each (doc/failures/406). Every other block is a
+schematic from ip/, with junction areas and estimated wire loads; the controller acts through
+d_cosim, or in kit gates in the power bench. Corners: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
+0 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives). Rows marked "project" are this
+project's own (design review, signoff/etal.toml). The crossings of the corners are in
+doc/crossings.md.
 
 | row | limit | typ | slow | fast | bench | view |
 |---|---|---|---|---|---|---|
-| gm_ratio (buffer gm max/min, 0.1 to 2.5 V, 10 mV steps) | <= 1.4 | 1.245 | 1.241 | 1.315 | gm | schematic |
-| gm_ratio_mismatch (10 samples at typ) | <= 1.4 | 1.231 to 1.301 | | | gm | schematic |
-| phase_margin (unity gain, sampler and C_H, worst 0.1 to 2.5 V) | >= 55 deg | 76.6 | 78.3 | 74.3 | stab | schematic |
-| noise (estimate: .noise plus kT/C, worst of 0.1 / 1.3 / 2.5 V) | <= 500 uV | 386 | 342 | 448 | noise | schematic |
-| noise_stretch | <= 300 uV | 386 | 342 | 448 (missed, stretch) | noise | schematic |
-| function_typ (\|code(1.3 V) - 502\|, controller acting) | <= 25 LSB | 7 | | | conv | schematic |
-| function | <= 50 LSB | 7 | 8 | 22 | conv | schematic |
-| conv_linearity (endpoint fit 0.2 / 2.4 V, at 1.3 and 1.9 V, integer codes) | <= 1.5 LSB | 0.27 | 0.18 | 0.36 | conv | schematic |
-| the same on fractional codes (crossing time, printed beside it) | | 0.049 | 0.090 | 0.129 | conv | schematic |
-| conv_linearity_mismatch (4 samples at typ; fractional beside it) | <= 1.5 LSB | 0.27 to 1.0 (0.35 to 0.65) | | | conv | schematic |
-| test_mode (test-mode code against VDDA/2 at the pin) | <= 2 LSB | 0 | 0 | 0 | conv | schematic |
-| divider midpoint against VDDA/2 (DR-11, printed) | | 0.034 LSB | 0.078 LSB | 0.022 LSB | conv | schematic |
-| code(0.1 V) >= 8, code(2.5 V) <= 1015, trim code (DR-2, printed) | | 22, 969, 9 | 22, 966, 14 | 21, 939, 5 | conv | schematic |
-| supply_current (both rails, over a frame, logic in transistors) | <= 300 uA | 175.9 (0.1 V end 162.6 + logic 13.3; 2.5 V end 151.0) | | | power | schematic |
-| startup (settle after VDDA passes 90 %, fast and slow ramps, a dip) | <= 20 us | 10.8 | 10.9 | 10.8 | startup | schematic |
-| project: fixed_trim_top (code of 2.5 V, trim kept from 27 C, 3.3 V; VDDA 3.0 / 3.6 V) | <= 1015 | 970 / 966 | 966 / 962 | 943 / 939 | drift | schematic |
-| project: fixed_trim_slope (slope change at a kept trim; VDDA 3.0 / 3.6 V) | <= 3 % | 0.19 / 0.26 | 0.23 / 0.20 | 0.26 / 0.75 | drift | schematic |
-| project: headroom_ramp (ramp bow at 2.73 V, trim 15) | <= 0.1 LSB | 0.032 | 0.031 | 0.061 | headroom | schematic |
-| project: headroom_buffer (error change 2.5 to 2.73 V; slow only) | <= 0.05 LSB | (0.002) | 0.0017 | (0.086) | headroom | schematic |
-| project: headroom_comparator (delay change 2.5 to 2.73 V) | <= 12 ns | 3.6 | 0.002 | 0.17 | headroom | schematic |
+| gm_ratio (buffer gm max/min, 0.1 to 2.5 V, 10 mV steps) | <= 1.4 | 1.271 | 1.262 | 1.353 | gm | extracted |
+| gm_ratio_mismatch (10 samples at typ) | <= 1.4 | 1.263 to 1.283 | | | gm | extracted |
+| phase_margin (unity gain, next stages as in use, worst 0.1 to 2.5 V; tracking / sampler open) | >= 55 deg | 74.5 / 82.1 | 76.2 / 83.5 | 71.9 / 79.3 | stab | extracted |
+| noise (estimate: .noise plus kT/C at the searched trim, worst of 0.1 / 1.3 / 2.5 V) | <= 500 uV | 371.3 | 366.1 | 386.0 | noise | extracted |
+| noise_stretch | <= 300 uV | 371.3 | 366.1 | 386.0 (missed, stretch) | noise | extracted |
+| function_typ (\|code(1.3 V) - 502\|, controller acting) | <= 25 LSB | 7 | | | conv | extracted |
+| function | <= 50 LSB | 7 | 24 | 22 | conv | extracted |
+| conv_linearity (endpoint fit 0.2 / 2.4 V, at 1.3 and 1.9 V, integer codes) | <= 1.5 LSB | 0.27 | 0.45 | 0.50 | conv | extracted |
+| the same on fractional codes (crossing time, printed beside it) | | 0.087 | 0.100 | 0.162 | conv | extracted |
+| conv_linearity_mismatch (4 samples at typ; fractional beside it) | <= 1.5 LSB | 0.18 to 0.73 (0.12 to 0.18) | | | conv | extracted |
+| test_mode (test-mode code against VDDA/2 at the pin) | <= 2 LSB | 0 | 0 | 0 | conv | extracted |
+| divider midpoint against VDDA/2 (DR-11, printed) | | 0.035 LSB | 0.078 LSB | 0.022 LSB | conv | extracted |
+| code(0.1 V) >= 8, code(2.5 V) <= 1015, trim code (DR-2, printed) | | 22, 968, 7 | 20, 935, 11 | 21, 939, 4 | conv | extracted |
+| project: second_frame (1.3 V after a 2.8 V frame, VDDA 20 us after VDDD, against a first frame) | <= 1 LSB | 0 | 0 | 0 | conv | extracted |
+| supply_current (both rails, over a frame, logic in transistors) | <= 300 uA | 176.1 (analog 162.7 + logic 13.4) | | | power | extracted |
+| startup (settle after VDDA passes 90 %, fast and slow ramps, a dip) | <= 20 us | 10.78 | 10.89 | 10.75 | startup | schematic |
+| project: fixed_trim_top (code of 2.5 V, trim kept from 27 C, 3.3 V; VDDA 3.0 / 3.6 V) | <= 1015 | 970 / 966 | 935 / 931 | 943 / 939 | drift | extracted |
+| project: fixed_trim_slope (slope change at a kept trim; VDDA 3.0 / 3.6 V) | <= 3 % | 0.19 / 0.26 | 0.25 / 0.69 | 0.64 / 0.13 | drift | extracted |
+| project: headroom_ramp (ramp bow at 2.73 V, trim 15) | <= 0.1 LSB | 0.029 | 0.027 | 0.054 | headroom | schematic |
+| project: headroom_buffer (error change 2.5 to 2.73 V; slow only) | <= 0.05 LSB | | 0.0003 | | headroom | extracted |
+| project: headroom_comparator (delay change 2.5 to 2.73 V) | <= 12 ns | 3.58 | 0.001 | 0.17 | headroom | schematic |
 | project: cmp_delay (DR-6, worst over 0.1 to 2.5 V) | <= 60 ns | 45.7 | 45.6 | 47.7 | cmp_delay | schematic |
 | project: cmp_delay_change (DR-6) | <= 12 ns | 5.3 | 5.7 | 5.8 | cmp_delay | schematic |
 | project: level_shift_up / _down (VDDA 3.0 / 3.6 V against VDDD 1.08 / 1.32 V) | works | all 4 | all 4 | all 4 | lsu | schematic |
-| project: hold_error (DR-5, nonlinear part over 25 levels) | <= 0.05 LSB | 0.028 | 0.022 | 0.034 | hold | schematic |
-| project: hold_crossing_time (DR-5) | <= 0.05 LSB | 0.050 | 0.027 | **0.125, missed** | hold | schematic |
+| project: hold_error (DR-5, nonlinear part over 25 levels, from bout before the gate opens) | <= 0.05 LSB | 0.030 | 0.019 | 0.044 | hold | extracted |
+| project: hold_crossing_time (DR-5) | <= 0.05 LSB | 0.037 | 0.022 | **0.114, missed** | hold | extracted |
+| project: offset_linearity_mismatch (buffer plus comparator offset, residual at 1.3 / 1.9 V after the endpoint line, 3 sigma of 30 samples at typ) | <= 0.5 LSB | **1.25, missed** | | | offset | extracted |
+| project: trim_cross_spare (codes to spare, passives of the other end) | >= 1 | | 1 | 1 | trim | extracted |
+| project: function_cross (\|code(1.3 V) - 502\|, passives of the other end) | <= 50 LSB | | 20 | 19 | trim | extracted |
 | dnl, inl, inl_stretch, model_agreement | | not built (model) | | | | model |
 | logic_bench, logic_reset, flow_routed, flow_slack | | not built | | | | |
 
+The drawn buffer alone (`signoff run signoff/etal_buf.toml`, same CI run) ends SIGNOFF PASS:
+DRC clean, LVS matched, extraction 3,380 fF of wiring, gm_ratio extracted within 1.4 at the
+three corners, and both planted faults caught (the PMOS 1:3 mirror sized 1:1 fails gm_ratio;
+a finger of the PMOS pair wired to the other side fails LVS). The cell measures 170.7 x 365.0
+um (62,318 um2).
+
+![etal_buf layout](doc/plots/etal_buf_layout.png)
+
 Open items, each with its reason, are in signoff/pending (CI prints it): the model and
-everything that hangs on it, the logic bench, the reset test, the flow, the layout, the four
-planted faults, and the crossing-time row at the fast corner (doc/failures/203). The design
-review table is doc/review.md; the second review's cases are doc/design_review.rst; each design
-failure met on the way has a note in doc/failures/. The datasheet is doc/datasheet.md.
+everything that hangs on it, the logic bench, the reset test, the flow, circuit fault 2 and the
+logic fault; the crossing-time row at the fast corner (doc/failures/203) and the offset-change
+row (doc/failures/503), each after the attempts its note records; and the headroom deck's
+operating point at one crossing (doc/crossings.md). The design review tables are
+doc/review.md (DR-1 to DR-13) and doc/design_review.rst (the second review's cases and RV-1 to
+RV-9); each design failure met on the way has a note in doc/failures/. The datasheet is
+doc/datasheet.md.
 
 ## Set-up
 
@@ -97,32 +116,39 @@ and VDDA/2; codes and figures are printed):
 
     make conv
 
-Pass the tests (what CI runs: the Python tests, the controller's self-check in Icarus, then
-the whole sign-off run; `.ci/run` also installs the Python packages and prints the pending
-list):
+Pass the tests (what CI runs: the Python tests, the controller's self-check in Icarus, the
+buffer's layout and its rule check, then the whole sign-off, `signoff run` of
+signoff/etal_buf.toml and of signoff/etal.toml; `.ci/run` also installs the Python packages
+and prints the pending list):
 
     make test
 
 ## CI time (DR-12)
 
-Measured in the whole sign-off run above on this machine's 8 cores (`signoff run` runs benches
-side by side, one thread a ngspice run): 18 minutes wall, 139 core-minutes. Each run's wall time
-below is with the others running beside it.
+The whole CI run of section "Results" (`.ci/run` in a fresh clone with an empty HOME, installs
+included, on this machine's 8 cores; `signoff run` runs benches side by side, one thread a
+ngspice run) took 19 min 24 s of wall time and 137.6 core-minutes (8190.8 s user plus 66.7 s
+system, from `/usr/bin/time -v`), and ended SIGNOFF OPEN, everything that failed being on
+signoff/pending. On a machine of 2 cores that is about 70 minutes of wall time.
 
-| bench | runs | minutes a run (wall, loaded) | what a run is |
+The table below splits the core-minutes by bench. signoff does not time each run's CPU, so
+each bench's share is its runs' wall time (from the run folders' file times, with the other
+runs beside it) over the sum of all of them, applied to the 135 core-minutes of the sign-off
+run (the Python tests, the controller's self-check, the layout, its rule check and the
+buffer's own sign-off took about 3). Ramp runs that two benches of one run need alike run once
+(benches/conv.shared_run); 22 were shared in this run.
+
+| bench | runs | core-minutes (share) | what a run is |
 |---|---|---|---|
-| conv | 3 corners + 4 mismatch samples | 9 to 10 (samples 6 to 8) | trim search (4 ramp runs), then 10 frames (4 in a sample) in a pool of 5 |
-| drift | 3 corners x 2 supplies | 3 to 3.7 | trim search at 27 C and 3.3 V, a ramp run, a 2.5 V frame |
-| power | 1 (typ) | about 10 | trim search, two analog frames, 64 clocks of the gate-level controller |
-| hold | 3 | 3.4 to 4 | 25 levels in a pool of 3 |
-| noise | 3 | 2.2 to 3 | one deck, three levels, each source once |
-| startup | 3 | 2 to 3.2 | fast ramp, slow ramp and a dip in one transient |
-| lsu | 12 (4 supply pairs a corner) | 0.5 to 0.7 | both shifters, delays, swings, static current |
-| cmp_delay | 3 | 1.1 | 25 levels on the ramp |
-| gm, stab, headroom | 13, 3, 3 | under 0.5 | |
-
-Whole CI (`.ci/run` in a fresh clone, installs included): 18 minutes wall (17 min 58 s, 137 core-minutes), run on 2026-12-25; it ended
-SIGNOFF OPEN, everything that failed being on signoff/pending.
+| conv | 3 corners + 4 mismatch samples | 49 | trim search (2 to 4 ramp runs), then 10 frames and a two-frame run (4 frames in a sample) in a pool of 5 |
+| hold | 3 | 30 | 25 levels in a pool of 3 |
+| noise | 3 | 16 | trim search, then one deck, three levels, each source once |
+| power | 1 (typ) | 8.5 | trim search, two analog frames, 64 clocks of the gate-level controller |
+| drift | 3 corners x 2 supplies | 7 | trim search at 27 C and 3.3 V, a ramp run, a 2.5 V frame |
+| offset | 30 mismatch samples | 6 | DC sweeps of the trip at four levels |
+| startup, lsu, stab | 3, 12, 3 | 4, 4, 3 | one transient; both shifters at 4 supply pairs; 32 levels of AC |
+| trim | 2 (slow, fast) | 3 | trim walk with the passives of the other end, a 1.3 V frame |
+| cmp_delay, gm, headroom | 3, 13, 3 | 2, 2, 1 | |
 
 ## Layout of the repository
 

@@ -31,10 +31,10 @@ at some corners only (headroom_buffer, held at slow) are printed at the other cr
 not judged there.
 
 The buffer is simulated from its drawn layout (build/layout/etal_buf.gds from `make layout`,
-extracted by signoff with capacitance only) in every run. The other blocks are schematics. That
-netlist is Magic's, with one device a layout unit (139 MOSFETs). The merged netlist of
-doc/failures/406 (`make extract`), which the configuration has used since, was not run at the
-crossings.
+extracted with capacitance only) in every run; the other blocks are schematics. In run 1 of
+section 2 that netlist was Magic's, with one device a layout unit (139 MOSFETs); in run 2 it
+was the merged netlist of doc/failures/406 (`make extract`), the same circuit with each
+transistor's units as one device, which the configuration now uses.
 signoff prints each row's status as "met on the schematic" although etal_buf ran from its
 extraction. The hold bench (etal_smp) and the whole conversion bench (conv, etal_tmux) are not
 run at the crossings. The trim_here frame converts one level through every block. The rows of
@@ -43,40 +43,50 @@ typical, except gm_ratio_mismatch, which was also run at four crossings (section
 
 ## 2. Results
 
-Run of 2026-12-25 13:20, in a copy of the tree at commit 93e1bb8 with the working changes of
-that day (etal_cmp's mirror and XCO2 of doc/failures/503, etal_buf's loads, etal_ramp's ratio
-trim of doc/failures/501 and 502): `make all`, then `ETAL_WORKERS=3 python3 benches/crossings.py
---config signoff/etal.toml --out build/crossings`, all eight crossings. It took 52 runs, 44.9
-minutes of wall time and 127 core-minutes (user plus sys). Every run finished and the script
-exited 0.
+Two runs make the figures below, both with `make all` first and then benches/crossings.py on a
+copy of the tree:
+
+1. 2026-12-25 13:20, `ETAL_WORKERS=3 python3 benches/crossings.py --config signoff/etal.toml
+   --out build/crossings`, every bench at all eight crossings: 52 runs, 44.9 minutes of wall
+   time, 127 core-minutes. etal_cmp then had the 8u/4u mirror and XCO2 of doc/failures/503.
+2. 2026-12-25 14:42, at commit 85d0378, `ETAL_WORKERS=8 python3 benches/crossings.py --config
+   signoff/etal.toml --out build/crossings --benches cmp_delay,headroom,trim_here`, all eight
+   crossings: 24 runs, 5 minutes of wall time, 31 core-minutes. etal_cmp has its 4u/2u mirror
+   again (doc/failures/503), as landed.
+
+The gm, stab, startup and lsu columns come from run 1. The comparator enters gm and stab only
+as a load on the buffer, through its input pairs, which are the same in both runs, and startup
+and lsu do not hold it. The cmp_delay and headroom columns come from run 2.
 
 The table gives signoff's figure for each row at each crossing, with the limits in the first
-line. Every one of the 88 row verdicts was met, and no row is unmet at any crossing.
-headroom_buffer, printed at every crossing, is within its limit at all eight as well.
+line. Every row shown was met, except at ss_0c_wcs_3v6 in run 2, where the headroom deck's DC
+sweep found no operating point (section 5).
 
 | crossing | gm_ratio | phase_margin (deg) | startup (us) | cmp_delay / change (ns) | headroom ramp / buffer (LSB), comparator (ns) | level shifters |
 |---|---|---|---|---|---|---|
 | limit | 1.4 max | 55 min | 20 max | 60 / 12 max | 0.1 / 0.05 max (slow only), 12 max | lsu_ok, lsd_ok = 1 |
-| ss_0c_wcs_3v0 | 1.262 | 76.2 | 10.88 | 50.5 / 5.4 | 0.030 / 0.0003, 0.03 | all 4 supply pairs work |
-| ss_0c_wcs_3v6 | 1.275 | 76.2 | 10.96 | 50.4 / 4.1 | 0.043 / 0.0018, 1.08 | (3.0 V run) |
-| ff_85c_bcs_3v0 | 1.354 | 72.0 | 10.68 | 47.7 / 4.4 | 0.040 / 0.0016, 1.99 | all 4 |
-| ff_85c_bcs_3v6 | 1.353 | 71.9 | 10.75 | 45.3 / 1.4 | 0.057 / 0.0188, 0.25 | (3.0 V run) |
-| ff_85c_wcs_3v0 | 1.289 | 73.8 | 11.29 | 56.4 / 4.7 | 0.042 / 0.0009, 2.92 | all 4 |
-| ff_85c_wcs_3v6 | 1.288 | 73.7 | 11.37 | 55.7 / 2.8 | 0.061 / 0.0490 (not judged), 0.15 | (3.0 V run) |
-| ss_0c_bcs_3v0 | 1.247 | 74.3 | 10.47 | 43.1 / 4.9 | 0.030 / 0.0003, 0.002 | all 4 |
-| ss_0c_bcs_3v6 | 1.267 | 74.2 | 10.51 | 42.7 / 3.6 | 0.043 / 0.0023, 1.29 | (3.0 V run) |
+| ss_0c_wcs_3v0 | 1.262 | 76.2 | 10.88 | 45.6 / 5.7 | 0.027 / 0.0003, 0.001 | all 4 supply pairs work |
+| ss_0c_wcs_3v6 | 1.275 | 76.2 | 10.96 | 46.7 / 5.6 | failed: no operating point (run 1: 0.043 / 0.0018, 1.08) | (3.0 V run) |
+| ff_85c_bcs_3v0 | 1.354 | 72.0 | 10.68 | 45.4 / 4.7 | 0.038 / 0.0016, 2.26 | all 4 |
+| ff_85c_bcs_3v6 | 1.353 | 71.9 | 10.75 | 47.7 / 5.8 | 0.054 / 0.0189, 0.17 | (3.0 V run) |
+| ff_85c_wcs_3v0 | 1.289 | 73.8 | 11.29 | 52.6 / 5.8 | 0.039 / 0.0009, 3.14 | all 4 |
+| ff_85c_wcs_3v6 | 1.288 | 73.7 | 11.37 | 55.0 / 6.8 | 0.059 / 0.0490 (not judged), 0.11 | (3.0 V run) |
+| ss_0c_bcs_3v0 | 1.247 | 74.3 | 10.47 | 40.6 / 5.3 | 0.029 / 0.0003, 0.010 | all 4 |
+| ss_0c_bcs_3v6 | 1.267 | 74.2 | 10.51 | 41.4 / 5.0 | 0.042 / 0.0023, 0.98 | (3.0 V run) |
 
-The smallest margins are cmp_delay at ff with wcs (56.4 ns at 3.0 V, 3.6 ns inside the limit)
-and gm_ratio at ff with bcs (1.354, 0.046 inside). Against the first crossing run (2026-12-25
-11:06, on the older design, section 5), cmp_delay at ff with wcs rose from 52.6 to 56.4 ns
-(etal_cmp's larger mirror and XCO2), gm_ratio at ff with bcs from 1.321 to 1.354, and the
-buffer's error change at ff_85c_wcs_3v6 fell from 0.156 to 0.049 LSB.
+The smallest margins are cmp_delay at ff with wcs (55.0 ns at 3.6 V, 5 ns inside the limit)
+and gm_ratio at ff with bcs (1.354, 0.046 inside). Against the first crossing run of 2026-12-25
+11:06 (section 5), gm_ratio at ff with bcs rose from 1.321 to 1.354 and the buffer's error
+change at ff_85c_wcs_3v6 fell from 0.156 to 0.049 LSB, both with the buffer's new loads.
 
 ## 3. The trim at each crossing
 
 The trim search picks the lowest code whose ramp reaches 2.6 V within 1040 clocks of its
 release. The table gives that code, its clocks and those of the code below, the codes left on
 each side, and the 1.3 V frame at the code (`function` is |code(1.3 V) - 502|, limit 50 LSB).
+
+The figures are from run 2; run 1 picked the same codes with the same clocks, and codes of
+1.3 V within 1 LSB of them.
 
 | crossing | code picked | its clocks | the code below | codes to spare (below, above) | code(1.3 V) | function (LSB) |
 |---|---|---|---|---|---|---|
@@ -86,7 +96,7 @@ each side, and the 1.3 V frame at the code (`function` is |code(1.3 V) - 502|, l
 | ff_85c_bcs_3v6 | 4 | 1005.6 | 1054.0 | 4, 11 | 480 | 22 |
 | ff_85c_wcs_3v0 | 14 | 1015.7 | 1065.3 | 14, 1 | 485 | 17 |
 | ff_85c_wcs_3v6 | 14 | 1010.0 | 1059.4 | 14, 1 | 483 | 19 |
-| ss_0c_bcs_3v0 | 1 | 1011.7 | 1061.3 | 1, 14 | 482 | 20 |
+| ss_0c_bcs_3v0 | 1 | 1011.9 | 1061.4 | 1, 14 | 482 | 20 |
 | ss_0c_bcs_3v6 | 1 | 1007.4 | 1056.7 | 1, 14 | 480 | 22 |
 
 The slowest crossings (ff with wcs) pick code 14, 2.3 to 2.9 % inside the limit, and keep code
@@ -101,7 +111,7 @@ with wcs at 85 C ran out at code 15 (28.6 mV/us against 32.0), and conv there re
 gm_ratio_mismatch is locked at typical only. The gm bench was run with its 10 fixed-seed
 mismatch samples at four crossings, with `signoff sim build/crossings/etal-crossings.toml gm
 --corner CROSSING --samples 10 -j 1 --out build/gm_mm/CROSSING` (2026-12-25 14:01 to 14:10, one
-core each, the buffer extracted, 44 runs and 17 core-minutes). The table gives the nominal
+core each, the buffer extracted as in run 1 of section 2, 44 runs and 17 core-minutes). The table gives the nominal
 figure, the range over the samples, and the margin of the worst sample to the limit of 1.4.
 
 | crossing | nominal | over 10 samples | sigma | worst sample | margin to 1.4 |
@@ -118,7 +128,17 @@ every sample. Fast transistors with slow passives at 3.0 V read 1.300 at worst.
 
 ## 5. Failures and what was done
 
-The run of section 2 had no failed run and no missed row. The first crossing run
+Run 1 of section 2 had no failed run and no missed row. Run 2 had one failed run:
+
+- headroom at ss_0c_wcs_3v6: the deck's DC sweep of the buffer (its second part) found no
+  operating point. Newton's iteration, gmin and source stepping failed, and then ngspice's
+  transient operating point stopped with "timestep too small" on etal_bias's loop node
+  (xbias.nb). The ramp part of the deck had run. Run 1, with the other comparator, read 0.043
+  and 0.0018 LSB and 1.08 ns there. An explicit transient operating point of 10 us in 100 ns
+  steps before the sweep (optran) failed at every crossing tried, and was taken out again. The
+  case is open and listed in signoff/pending.
+
+The first crossing run
 (2026-12-25 11:06, `ETAL_WORKERS=2 python3 benches/crossings.py --crossings ...` at the six
 crossings other than the locked corners, 39 runs, 80 core-minutes, on the schematic with
 etal_ramp's ratio trim and the older comparator and buffer) had two findings, which are kept
@@ -126,14 +146,14 @@ here.
 
 - trim_here at ff_85c_bcs_3v0 failed in that run. The ramp run at code 4 stopped with "timestep
   too small" in the bias's start-up (doc/failures/502). The trim deck now holds the step to
-  10 ns over the first 6 us. The same crossing's trim search ran through in the run of
+  10 ns over the first 6 us. The same crossing's trim search ran through in both runs of
   section 2 (code 4 in 1010.8 clocks).
 - headroom_buffer at ff_85c_wcs_3v6 read 0.156 LSB in that run. The row holds at slow only. At
   3.6 V the buffer's PMOS pair hands over between 2.5 and 2.73 V, an offset step of the
   linearity budget (DR-4) and not a loss of headroom. It is printed and not judged. With the
   buffer's present loads, drawn and extracted, it reads 0.049 LSB there.
 
-In the run of section 2, benches/crossings.py marked headroom_buffer "not judged" at every
+In run 1, benches/crossings.py marked headroom_buffer "not judged" at every
 crossing, ss_0c_wcs_3v0 included, although that crossing is the slow corner where the row
 holds; signoff judged it met there (0.0003 LSB). The script now judges a row limited to some
 corners at a crossing that equals one of them in process, temperature, passives and VDDA.

@@ -1,8 +1,9 @@
 # 406: the extracted buffer's single-finger units slowed every channel bench
 
-Seen: whole sign-off run of 2026-12-25 13:20 with etal_buf simulated from Magic's extraction
-(139 MOSFETs, one a layout unit, against 45 in the schematic): stab took 14 s a level against
-about 1 s and gave NaN in its AC operating point at 2.5 V at typ ("no unity-gain crossing");
+Seen: whole sign-off run started 2026-12-25 13:20 (stopped once this was seen), with etal_buf
+simulated from Magic's extraction (139 MOSFETs, one a layout unit, against 45 in the
+schematic): stab took 14 s a level against about 1 s and gave NaN in its AC operating point at
+2.5 V at typ ("no unity-gain crossing");
 the noise deck alone took 406 s of CPU against 208 s with the schematic buffer, and the noise
 bench passed its 10-minute limit.
 Cause: each unit is a PSP instance of its own, and the buffer's operating points (gmin and

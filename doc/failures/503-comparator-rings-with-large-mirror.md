@@ -2,8 +2,8 @@
 
 Seen: design review RV-2 names etal_cmp's mirror XMN3/XMN4 (4u/2u, 8 um2) as a source of the
 offset change over the input range; offset_linearity_mismatch reads 0.87 LSB with it (3 sigma
-of 30 samples at typ, schematic; limit 0.5). In the whole sign-off run of 2026-12-25 12:18, with
-the mirror at 16u/8u, conv's ramp runs took five to seven minutes instead of one: balanced in
+of 30 samples at typ, schematic; limit 0.5). In a whole sign-off run started 2026-12-25 12:18 (stopped),
+with the mirror at 16u/8u, conv's ramp runs took five to seven minutes instead of one: balanced in
 the trim deck at fast, 1.3 V, cmp_h toggled rail to rail and bout moved 1.5 mV, and etal_cmp
 alone with both inputs on one ideal source rang too.
 Cause: the mirror's gate capacitance sits on o1 alone, so the two sides of the first stage no
@@ -20,7 +20,7 @@ passives, 0 C, 3.0 V it rang again while tracking (bout 0.45 mV, 4 us of frame i
 (the drop lifts g1/g2 into the PMOS pair's headroom at 0.2 V); with 30 kOhm no trip was found.
 Result: etal_cmp keeps its 4u/2u mirror, which sits still in balance at every corner; no
 enlarged mirror was both still and within cmp_delay. offset_linearity_mismatch stays unmet
-(signoff/pending). A comparator whose first stage is reset across o1/o2 while balanced would
+(signoff/pending): 1.25 LSB in the whole CI run of 2026-12-25 14:51, buffer extracted. A comparator whose first stage is reset across o1/o2 while balanced would
 take the gain away from the limit cycle; it changes etal_cmp's ports and was not tried.
 Guard: conv and hold at every level and corner (a ringing comparator shows in their run time and
 codes), cmp_delay, offset_linearity_mismatch.
