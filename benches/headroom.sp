@@ -27,6 +27,10 @@ Cload rout 0 0.2p
 Vin inp 0 2.5
 * -- bias of part 2
 Xbias2 vdda 0 ibb ibc2 ibr2 etal_bias
+* the DC sweep's operating point starts from the bias loop's neighbourhood: without it Newton,
+* gmin and source stepping and the transient operating point all failed on xbias2.nb at ss,
+* 0 C, wcs passives, VDDA 3.6 V
+.nodeset v(xbias2.na)=1.2 v(xbias2.nb)=2.1 v(xbias2.nc)={vdd-1.0}
 Xbuf vdda 0 inp bout bout ibb etal_buf
 Xsmp vdda 0 bout vh vdda 0 etal_smp
 Xramp2 vdda 0 vr2 bout vdda 0 0 vdda vdda vdda ibr2 etal_ramp

@@ -97,8 +97,7 @@ um (62,318 um2).
 Open items, each with its reason, are in signoff/pending (CI prints it): the model and
 everything that hangs on it, the logic bench, the reset test, the flow, circuit fault 2 and the
 logic fault; the crossing-time row at the fast corner (doc/failures/203) and the offset-change
-row (doc/failures/503), each after the attempts its note records; and the headroom deck's
-operating point at one crossing (doc/crossings.md). The design review tables are
+row (doc/failures/503), each after the attempts its note records. The design review tables are
 doc/review.md (DR-1 to DR-13) and doc/design_review.rst (the second review's cases and RV-1 to
 RV-9); each design failure met on the way has a note in doc/failures/. The datasheet is
 doc/datasheet.md.

@@ -53,20 +53,23 @@ copy of the tree:
    signoff/etal.toml --out build/crossings --benches cmp_delay,headroom,trim_here`, all eight
    crossings: 24 runs, 5 minutes of wall time, 31 core-minutes. etal_cmp has its 4u/2u mirror
    again (doc/failures/503), as landed.
+3. 2026-12-25, after the fix of doc/failures/504 to the headroom deck, `ETAL_WORKERS=8 python3
+   benches/crossings.py --config signoff/etal.toml --out build/cx3 --benches headroom`, all
+   eight crossings: 8 runs, 4 core-minutes.
 
 The gm, stab, startup and lsu columns come from run 1. The comparator enters gm and stab only
 as a load on the buffer, through its input pairs, which are the same in both runs, and startup
-and lsu do not hold it. The cmp_delay and headroom columns come from run 2.
+and lsu do not hold it. The cmp_delay column comes from run 2, the headroom column from run 3
+(the same figures as run 2 wherever run 2 had them).
 
 The table gives signoff's figure for each row at each crossing, with the limits in the first
-line. Every row shown was met, except at ss_0c_wcs_3v6 in run 2, where the headroom deck's DC
-sweep found no operating point (section 5).
+line. Every row shown was met.
 
 | crossing | gm_ratio | phase_margin (deg) | startup (us) | cmp_delay / change (ns) | headroom ramp / buffer (LSB), comparator (ns) | level shifters |
 |---|---|---|---|---|---|---|
 | limit | 1.4 max | 55 min | 20 max | 60 / 12 max | 0.1 / 0.05 max (slow only), 12 max | lsu_ok, lsd_ok = 1 |
 | ss_0c_wcs_3v0 | 1.262 | 76.2 | 10.88 | 45.6 / 5.7 | 0.027 / 0.0003, 0.001 | all 4 supply pairs work |
-| ss_0c_wcs_3v6 | 1.275 | 76.2 | 10.96 | 46.7 / 5.6 | failed: no operating point (run 1: 0.043 / 0.0018, 1.08) | (3.0 V run) |
+| ss_0c_wcs_3v6 | 1.275 | 76.2 | 10.96 | 46.7 / 5.6 | 0.043 / 0.0018, 0.88 | (3.0 V run) |
 | ff_85c_bcs_3v0 | 1.354 | 72.0 | 10.68 | 45.4 / 4.7 | 0.038 / 0.0016, 2.26 | all 4 |
 | ff_85c_bcs_3v6 | 1.353 | 71.9 | 10.75 | 47.7 / 5.8 | 0.054 / 0.0189, 0.17 | (3.0 V run) |
 | ff_85c_wcs_3v0 | 1.289 | 73.8 | 11.29 | 52.6 / 5.8 | 0.039 / 0.0009, 3.14 | all 4 |
@@ -128,15 +131,16 @@ every sample. Fast transistors with slow passives at 3.0 V read 1.300 at worst.
 
 ## 5. Failures and what was done
 
-Run 1 of section 2 had no failed run and no missed row. Run 2 had one failed run:
+Run 1 and run 3 of section 2 had no failed run and no missed row. Run 2 had one failed run:
 
 - headroom at ss_0c_wcs_3v6: the deck's DC sweep of the buffer (its second part) found no
   operating point. Newton's iteration, gmin and source stepping failed, and then ngspice's
   transient operating point stopped with "timestep too small" on etal_bias's loop node
   (xbias.nb). The ramp part of the deck had run. Run 1, with the other comparator, read 0.043
   and 0.0018 LSB and 1.08 ns there. An explicit transient operating point of 10 us in 100 ns
-  steps before the sweep (optran) failed at every crossing tried, and was taken out again. The
-  case is open and listed in signoff/pending.
+  steps before the sweep (optran) failed at every crossing tried, and was taken out again. A
+  .nodeset of the second bias's loop nodes mended it (doc/failures/504): run 3 reads 0.043 /
+  0.0018 LSB and 0.88 ns there, and the same figures as run 2 at the other seven crossings.
 
 The first crossing run
 (2026-12-25 11:06, `ETAL_WORKERS=2 python3 benches/crossings.py --crossings ...` at the six
