@@ -128,7 +128,9 @@ The whole CI run of section "Results" (`.ci/run` in a fresh clone with an empty 
 included, on this machine's 8 cores; `signoff run` runs benches side by side, one thread a
 ngspice run) took 19 min 24 s of wall time and 137.6 core-minutes (8190.8 s user plus 66.7 s
 system, from `/usr/bin/time -v`), and ended SIGNOFF OPEN, everything that failed being on
-signoff/pending. On a machine of 2 cores that is about 70 minutes of wall time.
+signoff/pending. On a machine of 2 cores that is about 70 minutes of wall time. A repeat on
+commit 7b56904 (a .nodeset in the headroom deck, doc/failures/504, and the documents) gave the
+same figures in 19 min 10 s and 137.3 core-minutes, and ended the same way.
 
 The table below splits the core-minutes by bench. signoff does not time each run's CPU, so
 each bench's share is its runs' wall time (from the run folders' file times, with the other
