@@ -45,8 +45,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from channel import (CMP_LOAD, T_CLK, BenchError, adc_instance, env, header_text,  # noqa: E402
-                     includes, kit_drivers, need, run_ngspice, startup_steps, supplies,
-                     trim_sources)
+                     includes, kit_drivers, need, run_ngspice, supplies, trim_sources)
 from etal import hold  # noqa: E402
 
 WORKERS = int(os.environ.get("ETAL_WORKERS", "3"))
