@@ -5,7 +5,6 @@ benches/cmp_delay.sp writes delay_table.txt in its run folder, one line a level:
 $SIGNOFF_DIR/delay_table.txt) prints delay_max_ns, delay_min_ns, delay_change_ns and
 offset_change_uv as ``name = value`` lines, and exits non-zero on a missing or garbled table.
 """
-import os
 import sys
 
 import numpy as np
@@ -72,12 +71,7 @@ def check_levels(level_v, expected=LEVELS_V, tol=1e-6):
 
 
 def main(argv):
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    path = argv[1] if len(argv) > 1 else "delay_table.txt"
-    if not os.path.isabs(path):
-        if not run_dir:
-            raise SystemExit("etal.delay: a relative table path needs SIGNOFF_DIR (the run folder)")
-        path = os.path.join(run_dir, path)
+    path = table.run_file(argv[1] if len(argv) > 1 else "delay_table.txt", "etal.delay")
     lev, dly, ofs = read_table(path)
     check_levels(lev)
     fig = delay_figures(lev, dly)

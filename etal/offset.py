@@ -6,7 +6,6 @@ benches/offset.sp writes offset_table.txt in its run folder, one line a level:
 at 1.3 and 1.9 V and its worst magnitude, offset_resid_lsb, and exits non-zero on a missing or
 garbled table.
 """
-import os
 import sys
 
 import numpy as np
@@ -68,12 +67,7 @@ def worst_residual(resid):
 
 
 def main(argv):
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    path = argv[1] if len(argv) > 1 else "offset_table.txt"
-    if not os.path.isabs(path):
-        if not run_dir:
-            raise SystemExit("etal.offset: a relative table path needs SIGNOFF_DIR (the run folder)")
-        path = os.path.join(run_dir, path)
+    path = table.run_file(argv[1] if len(argv) > 1 else "offset_table.txt", "etal.offset")
     lev, total, buf = read_table(path)
     if sorted(round(float(v), 6) for v in lev) != sorted(LEVELS_V):
         raise SystemExit(f"etal.offset: levels {list(lev)} are not the bench's {list(LEVELS_V)}")

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import math
+import os
 
 
 def read_rows(path: str, ncols: int) -> list[list[float]]:
@@ -29,3 +30,14 @@ def read_rows(path: str, ncols: int) -> list[list[float]]:
                 raise ValueError(f"{path}:{num}: not finite: {text!r}")
             rows.append(vals)
     return rows
+
+
+def run_file(path: str, tool: str) -> str:
+    """`path` itself when absolute, else the file of that name in the run folder $SIGNOFF_DIR.
+    A relative name without SIGNOFF_DIR stops `tool` (SystemExit) with its reason."""
+    if os.path.isabs(path):
+        return path
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        raise SystemExit(f"{tool}: a relative table path needs SIGNOFF_DIR (the run folder)")
+    return os.path.join(run_dir, path)
