@@ -166,30 +166,35 @@ def write_clock(path: str, t_stop: float) -> str:
     return path
 
 
+def breakpoint_source(name: str, times: list[float]) -> str:
+    """A source of no consequence (0 V into 1 kOhm) whose PWL corners at `times` put analog
+    breakpoints there, holding ngspice's time step where a bench needs it."""
+    points = " ".join(f"{t:.9e} 0" for t in times)
+    return f"V{name} {name} 0 pwl({points})\nR{name} {name} 0 1k\n"
+
+
 def edge_breakpoints(t_stop: float) -> str:
-    """A source of no consequence whose PWL corners put analog breakpoints at the clock edges
-    where the controller's outputs change (clocks 0, 200, 216 and 1260 of each frame). With a
-    20 ns step ceiling and no breakpoint there, the step collapsed at clock 1260 in some frames
-    (doc/failures/701)."""
-    points = ["0 0"]
+    """Breakpoints at the clock edges where the controller's outputs change (clocks 0, 200, 216
+    and 1260 of each frame). With a 20 ns step ceiling and no breakpoint there, the step
+    collapsed at clock 1260 in some frames (doc/failures/701)."""
+    times = [0.0]
     frame = 0
     while T0 + frame * 1280 * T_CLK < t_stop:
         for k in (0, 200, 216, 1260):
             t = T0 + (frame * 1280 + k) * T_CLK
             if t < t_stop:
-                points += [f"{t - 2e-9:.9e} 0", f"{t:.9e} 0", f"{t + 1e-9:.9e} 0"]
+                times += [t - 2e-9, t, t + 1e-9]
         frame += 1
-    return f"Vbrk brk 0 pwl({' '.join(points)})\nRbrk brk 0 1k\n"
+    return breakpoint_source("brk", times)
 
 
 def startup_steps(t_end: float = 6e-6, step: float = 10e-9) -> str:
-    """A source of no consequence whose PWL corners, every `step` up to `t_end`, hold the time
-    step to 10 ns while the supplies rise and the bias starts. With a 20 ns ceiling alone a
-    ramp run stopped there at ff, 85 C, VDDA 3.0 V ("timestep too small" on etal_bias's loop
-    node, doc/failures/502), and the hold bench at fast, 2.1 V (doc/failures/202)."""
+    """Breakpoints every `step` up to `t_end`, holding the time step to 10 ns while the supplies
+    rise and the bias starts. With a 20 ns ceiling alone a ramp run stopped there at ff, 85 C,
+    VDDA 3.0 V ("timestep too small" on etal_bias's loop node, doc/failures/502), and the hold
+    bench at fast, 2.1 V (doc/failures/202)."""
     n = int(round(t_end / step))
-    points = " ".join(f"{k * step:.4e} 0" for k in range(n + 1))
-    return f"Vbst bst 0 pwl({points})\nRbst bst 0 1k\n"
+    return breakpoint_source("bst", [k * step for k in range(n + 1)])
 
 
 def controller(lib: str, tst: int, trim: int, clock_file: str | None = None) -> str:

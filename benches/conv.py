@@ -110,8 +110,9 @@ def shared_run(folder: str, deck_name: str, deck: str, may_fail: tuple[str, ...]
     corner of the same run has made (conv, drift, noise, power and trim all search the trim,
     often on the same header) is read from the run's cache, trim_cache/ beside spec/, which
     signoff empties with the run. The key is the deck with the cell netlist's path taken out,
-    and the text of the cell netlist and of ip/etal_adc.spice, all without comment lines. A lock on the key makes a second
-    bench wait for the first rather than run the same deck beside it."""
+    and the text of the cell netlist and of ip/etal_adc.spice, all without comment lines. A
+    lock on the key makes a second bench wait for the first rather than run the same deck
+    beside it."""
     netlist = env("SIGNOFF_NETLIST")
     text = "\n".join(ln for ln in deck.replace(netlist, "@NETLIST@").splitlines()
                      if not ln.lstrip().startswith("*"))
