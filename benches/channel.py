@@ -19,9 +19,10 @@ import re
 import subprocess
 
 T_CLK = 78.125e-9          # 12.8 MHz
-T_RST = 4.02e-6            # rst_n rises here; the next clock edge starts clock 0 of frame 1
-# clock edges cross VDDD/2 at 0.5 ns + k T_CLK; the first after T_RST begins clock 0
-K0 = int((T_RST - 0.5e-9) / T_CLK) + 1
+T_RST = 4.02e-6            # rst_n rises here
+RESET_SYNC = 2             # edges that etal_ctrl's reset synchroniser holds after rst_n rises
+# clock edges cross VDDD/2 at 0.5 ns + k T_CLK; the first after T_RST plus RESET_SYNC begins clock 0
+K0 = int((T_RST - 0.5e-9) / T_CLK) + 1 + RESET_SYNC
 T0 = 0.5e-9 + K0 * T_CLK   # start of clock 0 of frame 1
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")

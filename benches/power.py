@@ -53,7 +53,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from channel import (T0, T_CLK, BenchError, adc_instance, build_controller, controller,  # noqa: E402
+from channel import (RESET_SYNC, T0, T_CLK, BenchError, adc_instance, build_controller, controller,  # noqa: E402
                      env, header_text, includes, need, run_ngspice, stdcells, supplies,
                      trim_bits)
 from flow.v2spice import convert, kit_ports  # noqa: E402
@@ -154,7 +154,7 @@ def run_analog(folder: str, header: str, lib: str, v: float) -> dict:
 # ---- logic window -----------------------------------------------------------------------------
 
 T_RST_L = 0.2e-6
-K0_L = int((T_RST_L + 1e-9 - 0.5e-9) / T_CLK) + 1
+K0_L = int((T_RST_L + 1e-9 - 0.5e-9) / T_CLK) + 1 + RESET_SYNC
 T0_L = 0.5e-9 + K0_L * T_CLK          # clock 0 of the first frame after reset
 
 

@@ -28,6 +28,7 @@ module etal_ctrl_tb;
   logic tst_at_start = 1'b0;
   logic [3:0] trim_at_start = 4'd0;
   int eoc_seen = 0;
+  int released = 0;  // edges since rst_n rose, up to the reset synchroniser's two
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -39,7 +40,9 @@ module etal_ctrl_tb;
 
   // the bench's own frame count, advanced on the same edges as the design's
   always @(posedge clk) begin
-    if (rst_n) begin
+    if (!rst_n) released = 0;
+    else if (released < 2) released++;
+    else begin
       if (k == -1 || k == 1279) begin
         k = 0;
         frame++;
@@ -117,6 +120,8 @@ module etal_ctrl_tb;
     k = -1;
     frame = 0;
     #(2.2 * TCLK) rst_n = 1'b1;
+    // released between edges: the synchroniser holds reset for two more edges
+    repeat (2) @(negedge clk) check(smp == 1'b0 && rrst == 1'b1 && eoc == 1'b0, "reset held");
     run_frame(234 + 300, 300, 1'b0);  // first frame after reset again: no eoc
     check(eoc_seen == 5, $sformatf("eoc pulses = %0d, expected 5", eoc_seen));
     $display("checks = %0d", checks);
