@@ -1,17 +1,6 @@
-"""Deck pieces for the command benches that run the whole ETAL channel (conv, power).
-
-A command bench runs under signoff: SIGNOFF_HEADER (models, corner, seed, temperature and the
-vdd / vddd parameters), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder) are
-set, and it starts in the project's root. Every deck written here instantiates the analog top
-Xadc (ip/etal_adc.spice) first, so that under mismatch its devices take the same draws in every
-ngspice run of one sample (the trim search and the frames see the same chip).
-
-The controller etal_ctrl (rtl/etal_ctrl.sv) acts through XSPICE d_cosim, built with Verilator
-(benches/cosim/etal_ctrl_vl.sv gives it one input and one output vector, in its port order). Its
-outputs leave through dac_bridges into kit sg13g2_buf_1 cells in transistors on VDDD, so the
-level shifters see real edges; the comparator's decision (etal_lsd out) is loaded by a kit
-sg13g2_inv_1 (about the synchroniser flop's D) and enters through an adc_bridge.
-"""
+#-------------------------------------------------------------------------------
+# channel.py   deck pieces for the whole-channel command benches
+#-------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os

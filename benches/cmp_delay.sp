@@ -1,33 +1,25 @@
-etal cmp_delay: comparator delay on the 31.9 mV/us ramp at 25 common-mode levels, 0.1 to 2.5 V
-* How: inn sits at the level through 10 kOhm onto 4 pF, as the hold node C_H would; inp is a
-* bench ramp of 31.9 mV/us (the channel's slope) through 1 kOhm, starting 150 mV below the
-* level. The delay is the time out crosses VDDA/2 minus the time the ideal ramp reaches the
-* level. out drives an etal_lsd-like input (10 fF). The comparator's bias comes from etal_bias,
-* so the bias current's spread over corners acts on the delay as it does in the channel. The
-* offset at each level is the input at which out crosses VDDA/2 in a DC sweep of inp (the limit
-* of a slow ramp). Levels step 0.1 V from 0.1 to 2.5 V in one run (alterparam and reset). The
-* table goes to delay_table.txt in the run folder; etal.delay picks the worst and the change
-* over CM. Last, at 1.3 V, a slow ramp (2 mV over 10 us) walks the output through mid-rail as
-* the pre-balance may leave it: the peak supply current there, less the decided current, times
-* 18 us of 100 us, is the pre-balance draw averaged over the frame (idd in a transient, not .op).
+etal cmp_delay bench
+*-------------------------------------------------------------------------------
+* cmp_delay.sp   comparator delay and offset over common mode
+*-------------------------------------------------------------------------------
 .param lev=1.3 slope=31.9e3 below=0.15 vstart={lev-below}
 Vdd vdda 0 {vdd}
-* -- bias: etal_bias as in the channel; its ib_cmp sinks from the comparator's ib. Its other two
-* --   outputs end in PMOS diodes of the size that etal_buf and etal_ramp end them in. The bias
-* --   block has its own supply source, so i(vdd) is the comparator's current alone.
+* bias: etal_bias as in the channel; its ib_cmp sinks from the comparator's ib. Its other two
+* outputs end in PMOS diodes of the size that etal_buf and etal_ramp end them in. The bias
+* block has its own supply source, so i(vdd) is the comparator's current alone.
 Vddb vddb 0 {vdd}
 Xbias vddb 0 ib_buf ib ib_ramp etal_bias
 XMLb ib_buf ib_buf vddb vddb sg13_hv_pmos w=80u l=2u ng=2 as=27.2p ad=27.2p ps=161.36u pd=161.36u
 XMLr ib_ramp ib_ramp vddb vddb sg13_hv_pmos w=86u l=4u ng=43 as=14.6p ad=14.6p ps=130u pd=130u
-* -- held input: the level through 10 kOhm onto C_H = 4 pF
+* held input: the level through 10 kOhm onto C_H = 4 pF
 Vlev lev 0 {lev}
 Rh lev inn 10k
 Ch inn 0 4p
-* -- ramp: PWL from 150 mV below the level, 31.9 mV/us, through 1 kOhm
+* ramp: PWL from 150 mV below the level, 31.9 mV/us, through 1 kOhm
 Vr ramp 0 pwl(0 {vstart} 10u {vstart+slope*10u})
 Rr ramp inp 1k
 X1 vdda 0 inp inn out ib etal_cmp
-* -- next stage: etal_lsd's first inverter gate, about 10 fF
+* next stage: etal_lsd's first inverter gate, about 10 fF
 Cl out 0 10f
 .options method=gear reltol=1e-4
 .save v(out) v(inp) v(inn) v(ramp) v(vdda) i(vdd)
@@ -63,7 +55,7 @@ foreach lv 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1
   echo "$lv $dnsv $&omv" >> delay_table.txt
   echo "level $lv delay_ns $dnsv offset_mv $&omv"
 end
-* -- supply current: decided (both states) and its peak as out passes mid-rail, at 1.3 V
+* supply current: decided (both states) and its peak as out passes mid-rail, at 1.3 V
 alterparam lev = 1.3
 alterparam slope = 200
 alterparam below = 0.001

@@ -1,52 +1,7 @@
 #!/usr/bin/env python3
-"""etal conv: the whole channel converts in transistors with the controller acting.
-
-How (architecture, "Benches"; DR-1, 2, 4, 11, 12):
-1. Trim search on the ramp alone. The channel (Xadc) runs with bench controls: the sampler
-   tracks, the ramp is held in reset, then rrst falls (through a kit buffer and etal_lsu, as in
-   use) and the ramp runs on C_R, loaded by the comparator. A search over the 4-bit trim (a
-   ramp at code 7, then a walk from the code it predicts; trim_find) finds the lowest code
-   (lowest slope) whose ramp reaches 2.6 V within 1040 clocks of the
-   release: 20 clocks of lead plus 1024 counts, less about 4 clocks of fixed delay (comparator,
-   etal_lsd, the two-flop synchroniser). The top of the range is then never lost and the gain
-   lies between 0 and one trim step above nominal.
-2. One frame a level, each a separate ngspice run of the channel with etal_ctrl acting through
-   d_cosim: 0, 0.1, 0.2, 1.3, 1.9, 2.4, 2.5, 2.8 V, VDDA/2, and test mode (input pin at 0.2 V,
-   the divider selected). The supplies rise from 0 V, reset is released at 4 us, and the first
-   frame converts; its code is read when it updates at clock 1260 (the first frame raises no
-   eoc, which is the logic bench's to check). Beside each integer code the bench prints the
-   fractional code: the time at which the comparator output (3.3 V side) rises through VDDA/2,
-   after the start of count 0, over the clock period. The output sits high while balanced and
-   falls at the release; the search for its rise starts 10 clocks after the release (the ramp
-   is then near 25 mV, below count 0), so the release's own transient is not taken for a
-   crossing.
-
-3. One run of two frames at 1.3 V's trim (RV-7, RV-8): VDDD rises and reset is released as
-   above, but VDDA rises 20 us later; frame 1 converts 2.8 V (the ramp runs to its top and the
-   comparator returns from there), then the input falls to 1.3 V in frame 1's ramp reset and
-   frame 2 converts it. Frame 1 must raise no eoc and frame 2 must; frame 2's code must equal
-   the first frame's code of 1.3 V within 1 LSB (second_frame_diff_lsb).
-
-Prints the trim, each level's code and fractional code, code_err_1v3_lsb (|code(1.3 V) - 502|),
-lin_err_lsb (endpoint fit through 0.2 and 2.4 V, worst of 1.3 and 1.9 V, integer codes) and
-lin_err_frac_lsb (the same on fractional codes), tst_diff_lsb (test-mode code against the code
-of VDDA/2 at the pin), div_mid_err_lsb (divider midpoint at the buffer input against VDDA/2),
-code_0v1 and code_2v5 (DR-2: 8 or more, 1015 or less), zero_reads_0, over_reads_1023 and
-rises_strictly (DR-1). A failed run, measure or check exits non-zero.
-
-The controller's clock enters as a d_source event list (the 12.8 MHz edges): an analog pulse
-through an adc_bridge puts four breakpoints a clock into the analog time step (34 k time points
-a frame, 100 s). With the events alone and a 20 ns time-step ceiling a frame takes about 45 s;
-the controller's bridges then need edges of 3 ns (controls, into the kit buffers) and 10 ns (code
-bits), and analog breakpoints at the few edges where its outputs change, or the step collapses
-at clock 1260 (doc/failures/701).
-
-A mismatch sample (the conv_linearity_mismatch row) runs the trim search and the frames of
-0.2, 1.3, 1.9 and 2.4 V only, and prints the linearity figures.
-
-Frames run in a fixed pool of WORKERS ngspice processes (5; ETAL_WORKERS sets fewer on a shared
-machine), one thread and one folder each.
-"""
+#-------------------------------------------------------------------------------
+# conv.py   transistor conversion frames with the controller acting
+#-------------------------------------------------------------------------------
 from __future__ import annotations
 
 import concurrent.futures as cf

@@ -1,25 +1,7 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------
-# benches/crossings.py   short benches at the crossings of the corners
-# ------------------------------------------------------------------------------
-"""etal crossings: each block's shortest bench once at the crossings the locked corners miss.
-
-How: a copy of the sign-off configuration in the output folder adds each crossing as a
-[[corner]] (ss at 0 C and ff at 85 C, each with its own passives and with those of the other
-end, at VDDA 3.0 and 3.6 V; VDDD at the process's end) and a bench trim_here, the trim search
-and a 1.3 V frame at the crossing itself (benches/trim.py --here), with two rows on it:
-crossing_trim_spare (a code to spare on both sides) and crossing_function (|code(1.3 V) - 502|
-within 50 LSB). Every bench then runs once a crossing with `signoff sim --corner`, a few at a
-time (ETAL_WORKERS, 3), one core each. The lsu bench sweeps VDDA and VDDD itself, so it runs at
-the 3.0 V crossing of each pair only.
-
-Writes OUT/crossings.md: one line a row and crossing with signoff's worst figure and status,
-and the trim codes; a run that failed is listed with its log. Exits non-zero when a run failed
-or a row is not met (every case is run first).
-
-    python3 benches/crossings.py [--config signoff/etal.toml] [--out build/crossings]
-                                 [--benches gm,stab,...] [--crossings NAME,...]
-"""
+#-------------------------------------------------------------------------------
+# crossings.py   short benches at the crossings of the corners
+#-------------------------------------------------------------------------------
 from __future__ import annotations
 
 import argparse

@@ -1,16 +1,7 @@
 #!/usr/bin/env python3
-"""etal drift: slope drift at a fixed trim; a chip trimmed once at 27 C and 3.3 V.
-
-How: the trim search of the conv bench (the ramp in the channel, lowest code whose ramp reaches
-2.6 V within 1040 clocks of its release) runs at this corner's process and passives but at
-27 C, VDDA 3.3 V and VDDD 1.2 V: the header's .temp and the vdd / vddd parameters are set so for
-those runs, and nothing else of the header changes. That code is kept. Then, at the corner's
-own temperature and supplies, the same ramp run gives the clocks to 2.6 V (slope_drift_pct: the
-change of ramp time against the trim conditions, positive when the ramp is slower;
-slope_drift_abs_pct its size), and one
-conversion frame of 2.5 V with the controller acting gives code_2v5 (DR-2: 1015 or less, so
-that the top of the range is not lost on a chip that is not trimmed again).
-"""
+#-------------------------------------------------------------------------------
+# drift.py   slope drift at a trim kept from 27 C
+#-------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os

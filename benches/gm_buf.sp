@@ -2,10 +2,6 @@ etal gm_buf bench
 *-------------------------------------------------------------------------------
 * gm_buf.sp   buffer input-stage gm, the buffer alone
 *-------------------------------------------------------------------------------
-* The method of gm.sp (follower error on an up and a down ramp at 10 V/ms, etal.gm), on
-* etal_buf alone: its bias comes from a bench current through a copy of etal_bias's output
-* mirror, so the row judges the drawn block and not the reference's spread.
-* Writes gm_ramp.txt (time, v(inp), v(out)) for etal.gm.
 .include ip/etal_smp.spice
 
 Vdd vdda 0 pwl(0 0 2u {vdd})

@@ -1,31 +1,21 @@
-etal headroom: ramp, buffer and comparator stay linear up to 2.73 V (the top code at +5 % gain)
-* How: code 1023 comes about 1040 counts after the ramp's release; at the trim's top gain
-* (+5 %) that is 1040 x 2.490 mV x 1.05 = 2.72 V, which the 1024-code histogram reaches. At
-* the slow corner (VDDA 3.0 V, 0 C) that leaves 0.27 V across the ramp's cascoded source.
-* 1. etal_ramp at trim 15 (its highest current), released from reset: the
-*    line through its crossings of 0.5 and 2.0 V predicts when it reaches 2.6 and 2.73 V;
-*    the ramp's shortfall there, in LSB, is its bow (budget 0.10 LSB, architecture "Linearity").
-* 2. etal_buf as the unity-gain follower it is, loaded by its next stages (etal_smp tracking
-*    onto C_H, etal_ramp in reset with its balance switch to etal_cmp's inp; the comparator's
-*    inn at VSSA keeps it decided), on a second etal_bias, a DC sweep 2.3 to 2.8 V: the change
-*    of its error from 2.5 to 2.73 V.
-* 3. etal_cmp on the channel's 31.9 mV/us ramp (through 1 kOhm) against a held level (10 kOhm
-*    onto 4 pF) at 2.5 and 2.73 V: the change of its delay (budget 12 ns over CM, DR-6).
-* Parts 1 and 3 take their bias from one etal_bias, as in the channel; part 2 from another.
+etal headroom bench
+*-------------------------------------------------------------------------------
+* headroom.sp   ramp, buffer and comparator linearity to 2.73 V
+*-------------------------------------------------------------------------------
 .param lev=2.5
 Vdd vdda 0 {vdd}
-* -- bias of parts 1 and 3; its buffer output ends in etal_buf's input diode size
+* bias of parts 1 and 3; its buffer output ends in etal_buf's input diode size
 Xbias vdda 0 ibb1 ibc ibr etal_bias
 XMLb ibb1 ibb1 vdda vdda sg13_hv_pmos w=80u l=2u ng=2 as=27.2p ad=27.2p ps=161.36u pd=161.36u
-* -- 1. ramp
+* 1. ramp
 Vrr rrst_h 0 pwl(0 {vdd} 3u {vdd} 3.005u 0)
 Vrrb rrst_hb 0 pwl(0 0 3u 0 3.005u {vdd})
 Xramp vdda 0 rout bal rrst_h rrst_hb vdda vdda vdda vdda ibr etal_ramp
 Vbal bal 0 1.3
 Cload rout 0 0.2p
-* -- 2. buffer
+* 2. buffer
 Vin inp 0 2.5
-* -- bias of part 2
+* bias of part 2
 Xbias2 vdda 0 ibb ibc2 ibr2 etal_bias
 * the DC sweep's operating point starts from the bias loop's neighbourhood: without it Newton,
 * gmin and source stepping and the transient operating point all failed on xbias2.nb at ss,
@@ -36,7 +26,7 @@ Xsmp vdda 0 bout vh vdda 0 etal_smp
 Xramp2 vdda 0 vr2 bout vdda 0 0 vdda vdda vdda ibr2 etal_ramp
 Xcmp2 vdda 0 vr2 0 cout2 ibc2 etal_cmp
 Ccl2 cout2 0 10f
-* -- 3. comparator
+* 3. comparator
 Vlev levs 0 {lev}
 Rh levs inn 10k
 Ch inn 0 4p
@@ -47,7 +37,7 @@ Ccl cout 0 10f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-* -- 1. ramp at trim 15, 95 us (each analysis makes a new plot: figures are printed at once)
+* 1. ramp at trim 15, 95 us (each analysis makes a new plot: figures are printed at once)
 tran 20n 95u 0 50n
 meas tran t05 when v(xramp.cr)=0.5 rise=1
 meas tran t20 when v(xramp.cr)=2.0 rise=1
@@ -60,14 +50,14 @@ let ramp_bow_2v73_lsb = abs(slope*(t273 - t05) - 2.23)/2.490e-3
 echo "ramp_slope_mv_us = $&ramp_slope_mv_us"
 echo "ramp_bow_2v6_lsb = $&ramp_bow_2v6_lsb"
 echo "ramp_bow_2v73_lsb = $&ramp_bow_2v73_lsb"
-* -- 2. buffer follower error
+* 2. buffer follower error
 dc vin 2.3 2.8 0.01
 let berr = v(bout) - v(inp)
 meas dc e25 find berr at=2.5
 meas dc e273 find berr at=2.73
 let buf_err_change_lsb = abs(e273 - e25)/2.490e-3
 echo "buf_err_change_lsb = $&buf_err_change_lsb"
-* -- 3. comparator delay at 2.5 and 2.73 V
+* 3. comparator delay at 2.5 and 2.73 V
 alterparam lev = 2.5
 reset
 tran 1n 5.2u 0 5n

@@ -1,39 +1,7 @@
 #!/usr/bin/env python3
-"""etal hold: charge on the hold and ramp nodes after the comparator's pre-balance (DR-5).
-
-How (architecture, "Pre-balanced comparator"; design review DR-5): the whole analog channel
-(Xadc, every block in transistors) converts one input level a run, driven by bench controls
-through kit sg13g2_buf_1 cells and etal_lsu as in use (no controller needed): the supplies rise
-from 0 V over 1 us, the input pin is driven through 1 kOhm, the sampler tracks until T_SMP, holds
-for 16 clocks (1.25 us, clocks 200-215 of a frame) with the comparator balanced on the buffer,
-then rrst falls and the ramp runs on C_R at trim TRIM (the code nearest the nominal 31.9 mV/us at
-typical; the figures are nonlinear parts, which a fixed trim does not move to first order). A run stops once the
-comparator's output has risen past 90 % of VDDA after the release, so no level simulates more
-than it needs; one with no decision within 160 us of the release fails.
-
-At each of 25 levels 0.1 to 2.5 V:
-- hold error = vhold at the crossing (vramp = vhold at the comparator's inputs) minus the held
-  reference, bout just before either side of the sampler's gate starts to open (smp_hb past
-  5 % of VDDA rising or smp_h past 95 % falling, whichever comes first; etal.hold.held_reference:
-  etal_lsu's complement leads on a falling input, so the PMOS opens before smp_h reaches VDDA/2):
-  the sampler's whole pedestal and every charge that the comparator's hold-side gates move
-  between hold and crossing;
-- crossing time = the crossing minus the ramp release (rrst_h through VDDA/2), against
-  C_R*v/I_R: a straight line in v if the comparator's gate charge returns at the crossing.
-Printed: the nonlinear part of each (worst residual after a least-squares line over the 25
-levels, etal.hold; the per-level table is hold_table.txt in the run folder): hold_nl_lsb in
-LSB (2.490 mV) and tcross_nl_lsb in clocks (78.125 ns, one
-code); beside them the part of the hold error that comes after the balanced hold alone
-(hold_bal_nl_lsb: vhold at the crossing minus vhold just before the release, the pre-balance
-term of the linearity budget) and the part before it (hold_ped_nl_lsb: vhold just before the
-release minus the held reference, the sampler's pedestal and what moves vhold while the
-comparator is balanced), the comparator decision's time (tdec_nl_lsb, which adds the
-comparator's delay change, budgeted under DR-6), the fitted ramp slope and the pedestal's mean.
-The crossing time excludes the comparator's delay; it includes the ramp's own bow.
-
-Levels run in a fixed pool of WORKERS ngspice processes (3; ETAL_WORKERS sets fewer on a shared
-machine), one thread and one folder each. Any failed run or measure exits non-zero.
-"""
+#-------------------------------------------------------------------------------
+# hold.py   charge on hold and ramp nodes, crossing time
+#-------------------------------------------------------------------------------
 from __future__ import annotations
 
 import concurrent.futures as cf

@@ -1,28 +1,21 @@
-etal lsu: both level shifters (etal_lsu up, etal_lsd down) work, their delays and swings
-* How: etal_lsu's input comes from a kit sg13g2_buf_1 on VDDD, itself driven by a bench pulse
-* with 1 ns edges; out and outb are each loaded with 50 fF (the switch gates of the sampler,
-* ramp and input selector). etal_lsd's input is a bench source with 5 ns edges (a comparator
-* output stage), its output drives the input of a kit sg13g2_dfrbp_1 flop (the synchroniser).
-* Delays are 50 % to 50 % (input at VDDD/2 or VDDA/2, output at its own rail's half), the
-* worse of the rising and falling edge; swings are the settled output high level minus the
-* low level. Then etal_lsd's input ramps slowly through the whole VDDA range (2 us): the peak
-* of its supply current is the most a balanced comparator output can make it draw. Static
-* currents of etal_lsu are read in both settled states. Run at VDDA {vdd} and VDDD vddd,
-* which the project's row sweeps over 3.0 / 3.6 V and 1.08 / 1.32 V at every corner (DR-10).
+etal lsu bench
+*-------------------------------------------------------------------------------
+* lsu.sp   level shifters at crossed supplies
+*-------------------------------------------------------------------------------
 .option method=gear reltol=1e-4
-* -- supplies: separate sources so that each shifter's current is its own
+* supplies: separate sources so that each shifter's current is its own
 Vdda_u vdda_u 0 {vdd}
 Vddd_u vddd_u 0 {vddd}
 Vdda_d vdda_d 0 {vdd}
 Vddd_d vddd_d 0 {vddd}
 Vddd_k vddd_k 0 {vddd}
-* -- etal_lsu: bench pulse -> kit buffer on VDDD -> shifter -> 50 fF on each output
+* etal_lsu: bench pulse -> kit buffer on VDDD -> shifter -> 50 fF on each output
 Vin_u pin 0 PULSE(0 {vddd} 100n 1n 1n 300n 800n)
 Xbuf lin pin vddd_k 0 sg13g2_buf_1
 Xlsu vdda_u vddd_u 0 lin out outb etal_lsu
 Cl_out out 0 50f
 Cl_outb outb 0 50f
-* -- etal_lsd: comparator-like edges (5 ns), then a slow ramp through mid-rail, into a flop's D
+* etal_lsd: comparator-like edges (5 ns), then a slow ramp through mid-rail, into a flop's D
 Vin_d din 0 PWL(0 0 150n 0 155n {vdd} 450n {vdd} 455n 0 1000n 0 3000n {vdd} 3200n {vdd})
 Xlsd vdda_d vddd_d 0 din dout etal_lsd
 Xff q qn clkff dout rstb vddd_k 0 sg13g2_dfrbp_1

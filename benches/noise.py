@@ -1,19 +1,7 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------
-# benches/noise.py   channel noise at the corner's searched trim
-# ------------------------------------------------------------------------------
-"""etal noise: input-referred channel noise, an estimate, at the trim the corner picks (DR-8).
-
-How: the lowest trim code whose ramp reaches 2.6 V within 1040 clocks of its release, as conv's
-trim search finds it, here by conv.trim_find (a ramp at code 7, then a walk from the code it
-predicts); then benches/noise.sp, with its ramps at that code (the deck's
-.param t3 t2 t1 t0 line), under the corner's header and cells; then etal.noise over its tables,
-with the count window of the top level at that code (etal.noise.count_window_s: the ramp's
-time from its release to 2.5 V, from the search's clocks to 2.6 V).
-
-Prints trim_code, window_us and every figure of etal.noise (vn_uv and its lines). A failed
-run, measure or table exits non-zero.
-"""
+#-------------------------------------------------------------------------------
+# noise.py   channel noise at the corner's searched trim
+#-------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os

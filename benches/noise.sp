@@ -1,47 +1,11 @@
-etal noise: input-referred channel noise, an estimate from .noise plus kT/C (DR-8)
+etal noise bench
 *-------------------------------------------------------------------------------
-* noise.sp   channel noise lines at one trim, for etal.noise
+* noise.sp   channel noise lines at one trim
 *-------------------------------------------------------------------------------
-* How: ngspice's .noise treats the sampled channel as continuous, so each source of the
-* architecture's noise budget ("Noise budget") is taken once, on the real blocks wired as in
-* etal_adc, at three input levels (0.1 V and 2.5 V, where one input pair runs alone at four
-* times its tail current, and 1.3 V, where both run), and etal.noise adds the lines (RSS)
-* and keeps the worst level:
-*  A  buffer and bias, sampled on C_H: etal_tmux, etal_buf, etal_smp, etal_ramp (balancing)
-*     and etal_cmp on their etal_bias, tracking (smp and rrst high), .noise at the hold node
-*     from 1 Hz to 1 GHz (the post checks that this reaches 10x the last pole). The sampler
-*     switch's own spectrum is written beside the total and taken out, since its kT/C is the
-*     line ktc_hold. The 3.3 V controls come from the rails, the level shifters' static
-*     levels (their latches only slow the operating point down).
-*  B  comparator: etal_cmp on its own etal_bias, its ramp input (inp) from a bench source and
-*     its held input (inn) from another at the same level, both noiseless: the balanced
-*     point that the ramp crosses. .noise at its gain stage's output x (a gain of 50 to 110
-*     from the input at typical, linear near balance; the stages after it add noise divided
-*     by that gain); the post refers the output noise, integrated from 1 Hz over the
-*     comparator's own bandwidth, to the input through the gain at 1 Hz.
-*  C  ramp source, mirror and bias: etal_ramp running (rrst = 0) at the trim t3..t0 on its own
-*     etal_bias, its comparator-side output held at the level by a bench source through a 0 V
-*     ammeter; a 1 V/A current-controlled source turns the ammeter current into the .noise
-*     output, so the spectrum is S_I(f) of the current that charges C_R. The post weights it
-*     by the count window sin^2(pi f T)/(pi f C_R)^2 from 1 Hz, T the ramp's time from its
-*     release to the top level at that trim.
-*  D  the capacitances that set kT/C and the window: the hold node (etal_smp holding) and the
-*     ramp node (etal_ramp running, unbiased, seen through its output switch), each fed 1 A
-*     of AC at 10 kHz and held at 1.3 V by a 1 MH inductor: C = -1 / (2 pi f Im Z).
-*  E  a check that rppd makes noise in .noise (kit notes): 350 kOhm of rppd alone; its
-*     noise against 4kT|Z| from 10 kHz to 1 MHz is written for the post to judge.
-* benches/noise.py runs this deck at the trim that the corner's search picks (it sets t3..t0
-* below, and T); run alone, the deck holds trim 7.
-* Supplies are noiseless bench sources; the input's 1 kOhm source resistance is noiseless
-* (the sensor's noise is not the channel's). Every .noise finds its own operating point; the
-* post rejects one that is not the channel's (gain to vhold not 1, comparator gain under 10)
-* and the deck stops when the ramp source carries no current at its operating point.
-* Writes noise_hold_K.txt, noise_cmp_K.txt and noise_ramp_K.txt for level K = 0, 1, 2,
-* caps.txt and rppd.txt.
 .param lev = 0.1
 .param t3 = 0 t2 = 1 t1 = 1 t0 = 1
 
-* -- trim pins of the four ramps at the fixtures' rails (behavioural sources make no noise)
+* trim pins of the four ramps at the fixtures' rails (behavioural sources make no noise)
 Bta3 ta3 0 V = {t3}*v(vdda_a)
 Bta2 ta2 0 V = {t2}*v(vdda_a)
 Bta1 ta1 0 V = {t1}*v(vdda_a)
@@ -51,8 +15,8 @@ Btb2 tb2 0 V = {t2}*v(vdda_b)
 Btb1 tb1 0 V = {t1}*v(vdda_b)
 Btb0 tb0 0 V = {t0}*v(vdda_b)
 
-* -- noiseless bench supplies: one for A, one for B, C and D, so that each .noise powers only
-* --   the fixture it measures (the others sit at 0 V, their level sources too)
+* noiseless bench supplies: one for A, one for B, C and D, so that each .noise powers only
+* the fixture it measures (the others sit at 0 V, their level sources too)
 Vdd_a vdda_a 0 {vdd}
 Vdd_b vdda_b 0 {vdd}
 Vddd vddd 0 {vddd}

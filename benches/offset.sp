@@ -1,12 +1,7 @@
-etal offset: buffer plus comparator DC offset at 0.2, 1.3, 1.9 and 2.4 V
+etal offset bench
 *-------------------------------------------------------------------------------
 * offset.sp   buffer and comparator offset over the input range
 *-------------------------------------------------------------------------------
-* The buffer follows the level through 1 kOhm onto etal_smp tracking (vhold); the comparator
-* compares a bench ramp source (inp) with vhold. A DC sweep of inp over +-40 mV finds the trip
-* (out at VDDA/2); trip - level is the chain's offset as the code sees it. Writes
-* offset_table.txt (level_v, total_mv, buffer_mv); etal.offset fits the line through 0.2 and
-* 2.4 V and prints the residual at 1.3 and 1.9 V.
 .param lev = 1.3
 Vdd vdda 0 {vdd}
 

@@ -1,45 +1,7 @@
 #!/usr/bin/env python3
-"""etal power: current from both rails averaged over a conversion, transistors (DR-13).
-
-How (architecture, "Benches"; design review DR-13):
-1. Two analog frames, the input at each end of the range (0.1 V and 2.5 V, where a 1:3 mirror
-   of the buffer runs), each a separate ngspice run of the whole analog channel (Xadc, every
-   block in transistors) with etal_ctrl acting through d_cosim, as the conv bench wires it:
-   supplies from 0 V, reset released at 4 us, at the trim that this bench's own trim search
-   (the conv bench's, benches/conv.py) picks, so that 2.5 V converts as in use. The average of the VDDA and VDDD currents of
-   the channel (Xadc: every analog block and the level shifters, both sides) is taken over one
-   frame period in transient (never .op): from clock 200 of the first frame (smp falls) to
-   clock 200 of the second, so that every phase of a frame is counted once and the bias's
-   start-up in the first tracking phase is not.
-   The kit buffers that stand for the controller's output drivers and the inverter that stands
-   for the synchroniser's input sit on a rail of their own (vddd_x), not counted here: the
-   logic frame counts the controller driving those same loads.
-2. The logic: rtl/etal_ctrl.sv synthesised onto sg13g2_stdcell by flow/synth.tcl (yosys) and
-   written as kit-cell instances by flow/v2spice.py, into this bench's run folder; simulated in
-   kit transistors on its own rail (vddd_c), its clock from a bench pulse through a kit
-   sg13g2_buf_2 on another (vddd_k, counted with the logic), loaded by seven etal_lsu (50 fF on
-   each output) and fed cmp through etal_lsd, as in the channel. The shifters' currents in this
-   run are printed but not added: the analog frames count them.
-   A whole frame of the controller in transistors (about 2250 PSP devices) takes about 3.9 s of
-   one core a clock here, some 80 minutes a frame, far over a bench's 8 minutes; this run covers
-   the first LOGIC_CLOCKS clocks after reset (clock 0 onward), where the 11-bit frame counter
-   toggles 1.98 bits a clock against 2.0 over a whole frame, with reltol 1e-3 (the project's
-   1e-4 triples the time points; over the first 16 clocks it gave 13.42 uA against 13.50 uA
-   at 1e-3, a run made once while writing this bench). The events of a frame outside the window (smp and rrst
-   edges, the synchroniser, the capture and code registers: a few tens of flop toggles a frame
-   against some 2560 counter toggles and 1280 x 43 clocked flops) are left out. A gate-level
-   Icarus run of the same netlist (kit Verilog models, zero delay, run once while writing this
-   bench, not part of it) counted 12.6 net toggles a clock in this window against 10.6 over a
-   frame period, so the window is the busier part of the frame.
-3. i_avg_ua = the larger of the two analog ends (VDDA + VDDD of the channel) + the logic
-   (controller and its clock buffer, VDDD). The shifters appear only in the analog term, the
-   controller's own current only in the logic term, so nothing is counted twice.
-
-Prints each end's VDDA, VDDD and total current and code, the logic current and its parts, and
-i_avg_ua. Any tool that is missing, any failed run or measure exits non-zero. Runs in a fixed
-pool of WORKERS ngspice processes (3; ETAL_WORKERS sets fewer on a shared machine), one thread
-and one folder each.
-"""
+#-------------------------------------------------------------------------------
+# power.py   supply current over a conversion, logic included
+#-------------------------------------------------------------------------------
 from __future__ import annotations
 
 import concurrent.futures as cf

@@ -1,32 +1,16 @@
-etal stab: buffer phase margin in unity gain, loaded by its next stages, over input 0.1 to 2.5 V
-* How: Middlebrook's voltage injection in the unity-gain loop: a 0 V source with 1 V AC sits
-* between out and inn, where the loop runs from a low impedance (the output stage) into a high
-* one (the input pairs' gates), so the loop gain is T = -v(out)/v(inn) with no DC break: the
-* loop stays closed at DC and keeps its operating point. The input comes through 1 kOhm; out
-* drives the cells that load it in use: etal_smp onto C_H, and etal_ramp in reset, whose
-* balance switch puts etal_cmp's inp on out. The comparator's inn is held at VSSA, so that it
-* sits decided: balanced (inn on C_H) its operating point takes over two minutes a level at
-* fast, and at fast, 1.3 V it gave 0.6 deg less margin than decided (74.4 against 74.9 deg).
-* The bias comes from etal_bias, so its spread over corners acts on the loop as in the channel.
-* Two cases: tracking (smp high, clocks 0 to 199) at 25 input levels, 0.1 to 2.5 V in 100 mV,
-* and the sampler open with the balance switch still on (clocks 200 to 215 and 1260 to 1279) at
-* 7 levels in 400 mV: its margin ran 7 deg above tracking at every level at fast, and each
-* level costs about 4 s. While open, C_H holds the level: 1 MOhm from a bench source at the
-* level gives vh that operating point, and C_H (66 kOhm at 600 kHz) still sets its AC.
-* At each level it finds the unity-gain frequency of T and the phase margin there; it prints
-* the worst margin of each case (pm_track_deg, pm_open_deg), the worse of the two (pm_deg), the
-* level where it falls (vcm_pm_min), the unity-gain frequency there (gbw_mhz) and the lowest
-* one (gbw_min_mhz).
-* A level whose operating point is not the follower's (|out - in| > 50 mV) fails the run.
+etal stab bench
+*-------------------------------------------------------------------------------
+* stab.sp   buffer phase margin in unity gain over input
+*-------------------------------------------------------------------------------
 .param vcmp = 0.1 smpon = 1
 Vdd vdda 0 {vdd}
-* -- bias: etal_bias as in the channel, one output to each block
+* bias: etal_bias as in the channel, one output to each block
 Xbias vdda 0 ib ib_cmp ib_ramp etal_bias
 Vcm src 0 {vcmp}
 Rs src inp 1k
 Xdut vdda 0 inp inn out ib etal_buf
 Vinj inn out dc 0 ac 1
-* -- next stages: sampler, ramp in reset (balance switch on, trim 7), comparator decided
+* next stages: sampler, ramp in reset (balance switch on, trim 7), comparator decided
 Vsmp smp_h 0 {smpon * vdd}
 Vsmpb smp_hb 0 {(1 - smpon) * vdd}
 Xsmp vdda 0 out vh smp_h smp_hb etal_smp
@@ -40,6 +24,7 @@ Ccl cout 0 10f
 .save v(out) v(inn) v(inp)
 .control
 set num_threads=1
+echo "# smp level_v fu_hz pm_deg" > stab_table.txt
 let pmw = 1000
 let vw = 0
 let gbww = 0
@@ -81,6 +66,7 @@ foreach sm 1 0
     meas ac ph find tp at=fu
     let pm = 180 + ph
     echo "smp $sm level $&vc V: fu = $&fu Hz, pm = $&pm deg"
+    echo "$sm $&vc $&fu $&pm" >> stab_table.txt
     if pm < pmcase
       let pmcase = pm
     end

@@ -1,22 +1,7 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------
-# benches/trim.py   trim range at the crossing of transistors and passives
-# ------------------------------------------------------------------------------
-"""etal trim: the ramp trim's range where transistors and passives cross.
-
-How: the corner's header with its rppd and cap_cmim corners swapped to the opposite end
-(etal.trim.opposite_passives: fast transistors with slow passives at the fast corner, slow with
-fast at the slow corner; temperature and supplies stay the corner's). On it, the lowest code
-whose ramp reaches 2.6 V within 1040 clocks of its release, found by walking from the code
-expected at that end (14 with slow passives, 1 with fast ones; two ramp runs when it is right,
-against four or five of a binary search), and one conversion frame of 1.3 V at that code with
-the controller acting. With --here the corner's own header is used unchanged and conv's trim
-search (trim_find) runs (the crossing runs give their crossings as corners).
-
-Prints trim_code and its clocks to 2.6 V, spare_low and spare_high (codes left below and above
-it, -1 above when no code reaches in time; etal.trim.spare_steps), spare_min, code_1v3 and
-code_err_1v3_lsb (|code(1.3 V) - 502|). A failed run or measure exits non-zero.
-"""
+#-------------------------------------------------------------------------------
+# trim.py   trim range at the crossing of transistors and passives
+#-------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os

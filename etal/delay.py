@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# delay.py   comparator delay over common mode
+#-------------------------------------------------------------------------------
 """Comparator delay over common mode (DR-6): worst delay and its change, from cmp_delay's table.
 
 benches/cmp_delay.sp writes delay_table.txt in its run folder, one line a level:

@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# gm.py   buffer input-stage gm from follower ramps
+#-------------------------------------------------------------------------------
 """Input-stage gm of the buffer over common mode, from a follower's up and down ramps.
 
 The gm bench (benches/gm.sp) ramps the input of the unity-gain buffer up and then down at a

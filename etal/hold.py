@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# hold.py   hold error and crossing-time nonlinearity
+#-------------------------------------------------------------------------------
 """Hold-error and crossing-time figures of the ETAL channel (DR-5, the pre-balanced comparator).
 
 The hold bench converts 25 input levels v_i (0.1 to 2.5 V) with bench controls and reads, at

@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# linearity.py   endpoint linearity of conversion codes
+#-------------------------------------------------------------------------------
 """Conversion linearity figures of the ETAL channel.
 
 LSB = 2.55 V / 1024 = 2.490 mV; the ideal code of v is (v - 0.05 V) / LSB (architecture,

@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# noise.py   channel noise estimate, each source once
+#-------------------------------------------------------------------------------
 """Channel noise estimate of the ETAL channel (specification, "Conditions and rows"; DR-8).
 
 ngspice's .noise treats the sampled channel as continuous, so the channel figure is an

@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# offset.py   offset residual after the endpoint fit
+#-------------------------------------------------------------------------------
 """Offset residual after the endpoint fit, from the offset bench's table.
 
 benches/offset.sp writes offset_table.txt in its run folder, one line a level:

@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# startup.py   reference settling time after power-up
+#-------------------------------------------------------------------------------
 """Start-up figure of the self-biased reference (locked row startup, DR-9).
 
 settle_us: the time from the moment VDDA last rises through 90 % of its final value until

@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# table.py   whitespace tables that the benches write
+#-------------------------------------------------------------------------------
 """Reading the whitespace tables that the benches write (one row a line, '#' lines comments)."""
 from __future__ import annotations
 

@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------
-# etal/trim.py   trim range figures and the opposite passive corners
-# ------------------------------------------------------------------------------
+#-------------------------------------------------------------------------------
+# trim.py   trim range figures and the opposite passive corners
+#-------------------------------------------------------------------------------
 """Trim range of the ETAL ramp at a corner, and the crossing of transistors with passives.
 
 The trim search picks the lowest code k (0 to 15) whose ramp reaches 2.6 V in time. The steps

@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# test_v2spice.py   gate-level Verilog to SPICE
+#-------------------------------------------------------------------------------
 """Tests of flow/v2spice.py: known answer on a two-cell netlist, and inputs it must refuse."""
 import pytest
 

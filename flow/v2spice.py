@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# v2spice.py   gate-level Verilog to a kit-cell SPICE subcircuit
+#-------------------------------------------------------------------------------
 """v2spice: gate-level Verilog of kit cells (yosys write_verilog -noattr -noexpr) to a SPICE
 subcircuit of kit-cell instances.
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------
-# layout/merge_units.py   parallel units of the extracted buffer as one device
-# ------------------------------------------------------------------------------
+#-------------------------------------------------------------------------------
+# merge_units.py   parallel units of the extracted buffer as one device
+#-------------------------------------------------------------------------------
 """Writes Magic's extracted etal_buf with its parallel units merged.
 
 The layout draws each transistor as single-finger units (layout/etal_buf.tcl), so Magic's

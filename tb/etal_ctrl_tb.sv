@@ -1,12 +1,6 @@
-// etal_ctrl_tb: short self-check of the frame controller in Icarus (iverilog -g2012).
-//
-// How: a 12.8 MHz clock; reset, then six frames. In each frame cmp rises (asynchronously, 17 ns
-// after an edge) at a chosen clock, or never. With the two-flop synchroniser, cmp rising in
-// clock 234 + n gives code n. The bench checks, at every falling edge (mid-period): smp, rrst
-// against the frame table; tst_o and trim_o against tst and trim at frame start (trim is also
-// written mid-count, at count 500, and must wait for the next frame); no X on any output after
-// reset; eoc one clock wide at clock 1260 and never in the first frame; code at the frame end.
-// It prints "failures = N" and "checks = N" and ends with $fatal when a check failed.
+//------------------------------------------------------------------------------
+// etal_ctrl_tb.sv   short self-check of the frame controller
+//------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module etal_ctrl_tb;

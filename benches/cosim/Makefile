@@ -1,7 +1,8 @@
-# Builds etal_ctrl for ngspice's XSPICE d_cosim through Verilator (ngspice's vlnggen script):
-#   make -C benches/cosim      ->  build/cosim/etal_ctrl_vl.so (not committed)
-# The channel benches (conv, drift, power) build their own copy in their run folder the same
-# way (benches/channel.py); this target is for running a deck by hand.
+#-------------------------------------------------------------------------------
+# Makefile   etal_ctrl for d_cosim through Verilator
+#-------------------------------------------------------------------------------
+# Verilator, not Icarus: in d_cosim Icarus counted extra clock edges whenever another input
+# changed between edges (doc/failures/003).
 ROOT    := $(abspath ../..)
 OUT     := $(ROOT)/build/cosim
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen

@@ -1,7 +1,6 @@
-// etal_ctrl_vl: etal_ctrl with one input vector and one output vector, for ngspice's XSPICE
-// d_cosim through Verilator (vlnggen). The channel benches (conv, drift, power) load it so; it
-// adds no logic: every bit is a port of rtl/etal_ctrl.sv, in that module's port order, MSB first.
-// Why Verilator and not Icarus: see doc/failures/003-icarus-cosim-extra-clocks.md.
+//------------------------------------------------------------------------------
+// etal_ctrl_vl.sv   etal_ctrl with vector ports for d_cosim
+//------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 module etal_ctrl_vl (
     input  logic [ 7:0] din,   // clk rst_n tst trim[3:0] cmp

@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# make_plots.py   datasheet plots from a sign-off run's tables
+#-------------------------------------------------------------------------------
 """Datasheet plots of the buffer's gm and the comparator's delay and offset over common mode.
 
 Reads the tables that the gm and cmp_delay benches leave in their run folders, one sub-folder a

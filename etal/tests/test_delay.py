@@ -1,4 +1,6 @@
-"""Tests of etal.delay: known answers, both orders, missing and garbled input."""
+#-------------------------------------------------------------------------------
+# test_delay.py   comparator delay figures
+#-------------------------------------------------------------------------------
 import os
 import subprocess
 import sys

@@ -1,5 +1,6 @@
-"""Tests of etal.gm: the gm table from follower ramps and the gm_ratio figure."""
-
+#-------------------------------------------------------------------------------
+# test_gm.py   gm table and gm ratio
+#-------------------------------------------------------------------------------
 import numpy as np
 import pytest
 

@@ -1,9 +1,6 @@
-"""Known answers for etal.hold (nonlinear part after a straight-line fit over the levels).
-
-Levels 0.1 to 2.5 V in 0.1 V steps (25, centred on 1.3 V): sum (v - 1.3)^2 = 13, so the fit's
-hat matrix is h_kj = 1/25 + (v_k - 1.3)(v_j - 1.3)/13. A bump d at one level leaves the residual
-d*(1 - h_kk) there; a bend k*(v - 1.3)^2 leaves k*((v - 1.3)^2 - 0.52), largest at the ends.
-"""
+#-------------------------------------------------------------------------------
+# test_hold.py   hold error and crossing-time figures
+#-------------------------------------------------------------------------------
 import math
 import os
 

@@ -1,8 +1,6 @@
 #-------------------------------------------------------------------------------
 # test_layout_rules.py   LU.b and wide-line spacing on known layouts
 #-------------------------------------------------------------------------------
-"""Tests of etal.layout_rules: small layouts with a known answer, each rule met and missed."""
-
 import os
 
 import klayout.db as db

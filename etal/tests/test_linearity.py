@@ -1,4 +1,6 @@
-"""Known answers for etal.linearity (endpoint fit, code error, rising codes)."""
+#-------------------------------------------------------------------------------
+# test_linearity.py   endpoint linearity figures
+#-------------------------------------------------------------------------------
 import math
 
 import pytest

@@ -1,5 +1,6 @@
-"""Known answers for etal.noise (kT/C, the count-window integral, the sum, and the noise
-bench's post: tables, integrals, the worst level)."""
+#-------------------------------------------------------------------------------
+# test_noise.py   noise sum and its lines
+#-------------------------------------------------------------------------------
 import math
 import os
 

@@ -1,4 +1,6 @@
-"""Tests of etal.offset: known answer, both orders, missing and garbled input."""
+#-------------------------------------------------------------------------------
+# test_offset.py   offset residual
+#-------------------------------------------------------------------------------
 import os
 import subprocess
 import sys

@@ -1,4 +1,6 @@
-"""Known answers for etal.startup (settle time after the supply passes 90 %)."""
+#-------------------------------------------------------------------------------
+# test_startup.py   settling time
+#-------------------------------------------------------------------------------
 import numpy as np
 import pytest
 

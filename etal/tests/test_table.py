@@ -1,4 +1,6 @@
-"""Tests of etal.table.read_rows on tables of its own."""
+#-------------------------------------------------------------------------------
+# test_table.py   table reader
+#-------------------------------------------------------------------------------
 import pytest
 
 from etal import table

@@ -1,4 +1,6 @@
-"""Known answers for etal.trim (steps to spare, the opposite passive corners)."""
+#-------------------------------------------------------------------------------
+# test_trim.py   trim range figures
+#-------------------------------------------------------------------------------
 import pytest
 
 from etal import trim as T
