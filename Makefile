@@ -1,20 +1,9 @@
-# ETAL: 10-bit 10 kS/s single-slope ADC channel, IHP SG13G2.
-#   make            build everything from source (controller for d_cosim, its Icarus bench,
-#                   the synthesised gate netlist)
-#   make test       what CI runs: the Python tests, the controller's self-check, the
-#                   layout rule check, then `signoff run` on signoff/etal_buf.toml (the drawn
-#                   buffer) and signoff/etal.toml (the channel): the project's sign-off
-#   make conv       one conversion run at typical (trim search, then one frame a level)
-#   make crossings  each block's shortest bench once at the corners' crossings, outside CI
-#                   (build/crossings/crossings.md; the results are kept in doc/crossings.md)
-#   make pytest     the Python measurements' tests only
-#   make signoff    the whole sign-off run only
-#   make layout     the buffer's GDS (Magic script, then the IHP fix-up) in build/layout
-#   make extract    the buffer's extracted netlist for the channel's benches (build/extracted)
-#   make layout-rules  the project's LU.b and wide-line spacing check on that GDS
+#-------------------------------------------------------------------------------
+# Makefile   ETAL build, tests and sign-off
+#-------------------------------------------------------------------------------
 PYTHON ?= python3
 
-all: cosim tb-build flow-netlist layout extract
+all: cosim tb-build flow-netlist flow layout extract
 
 cosim:
 	$(MAKE) -C benches/cosim
@@ -26,7 +15,7 @@ flow-netlist:
 	$(MAKE) -C flow netlist
 
 pytest:
-	$(PYTHON) -m pytest -q etal/tests flow/test_v2spice.py
+	$(PYTHON) -m pytest -q etal/tests flow/test_v2spice.py flow/test_run_flow.py
 
 tb-check:
 	$(MAKE) -C tb check
@@ -61,6 +50,9 @@ layout-rules: layout
 conv: all
 	signoff sim signoff/etal.toml conv --corner typ --samples 0
 
+flow:
+	$(MAKE) -C flow flow
+
 crossings:
 	$(PYTHON) benches/crossings.py --config signoff/etal.toml --out build/crossings
 
@@ -69,4 +61,4 @@ test: pytest tb-check layout-rules signoff
 clean:
 	rm -rf build
 
-.PHONY: all cosim tb-build flow-netlist layout extract layout-rules pytest tb-check signoff conv crossings test clean
+.PHONY: all cosim tb-build flow-netlist layout extract layout-rules pytest tb-check signoff conv flow crossings test clean

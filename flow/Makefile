@@ -1,6 +1,8 @@
 # Synthesis of etal_ctrl onto sg13g2_stdcell for the transistor-level power frame.
 #   make -C flow netlist  ->  build/flow/etal_ctrl.v, build/flow/etal_ctrl_gates.spice
 # (benches/power.py runs the same two steps into its own run folder.)
+# Stock OpenROAD flow of etal_ctrl, routed and judged (signoff's flow bench runs the same):
+#   make -C flow flow     ->  build/flow/run (the flow's work folder, logs and OpenSTA reports)
 ROOT  := $(abspath ..)
 OUT   := $(ROOT)/build/flow
 CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -14,7 +16,11 @@ $(OUT)/etal_ctrl.v: $(ROOT)/rtl/etal_ctrl.sv synth.tcl
 $(OUT)/etal_ctrl_gates.spice: $(OUT)/etal_ctrl.v v2spice.py
 	python3 v2spice.py $< $(CELLS) $@
 
+flow:
+	python3 run_flow.py $(OUT)/run
+
 clean:
 	rm -f $(OUT)/etal_ctrl.v $(OUT)/etal_ctrl_gates.spice
+	rm -rf $(OUT)/run
 
-.PHONY: netlist clean
+.PHONY: netlist flow clean
