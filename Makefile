@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 PYTHON ?= python3
 
-all: cosim tb-build flow-netlist flow layout extract
+all: cosim tb-build flow-netlist flow layout extract model
 
 cosim:
 	$(MAKE) -C benches/cosim
@@ -53,6 +53,9 @@ conv: all
 flow:
 	$(MAKE) -C flow flow
 
+model:
+	$(MAKE) -C model
+
 crossings:
 	$(PYTHON) benches/crossings.py --config signoff/etal.toml --out build/crossings
 
@@ -61,4 +64,4 @@ test: pytest tb-check layout-rules signoff
 clean:
 	rm -rf build
 
-.PHONY: all cosim tb-build flow-netlist layout extract layout-rules pytest tb-check signoff conv flow crossings test clean
+.PHONY: all cosim tb-build flow-netlist layout extract layout-rules pytest tb-check signoff conv flow model crossings test clean

@@ -11,12 +11,14 @@ Plain text, one keyword a line, in this order, every number in SI units:
     t_decide   T                 comparator output to the synchroniser's D (etal_lsd, load)
     noise      SIGMA             input-referred noise a conversion, rms (an estimate)
     v_divider  V                 test-mode divider voltage at the buffer input
-    ramp       N DT              then N lines: vramp at k DT after the release
+    ramp       N DT              then N lines: the effective ramp at k DT after the release
     levels     M                 then M lines: vin  offset  delay
 
-offset is the crossing's shift referred to the input (buffer, sampler and comparator trip,
-vhold_eff = vin + offset) and delay the comparator's delay on the ramp at that level. Levels
-rise strictly, and the ramp rises over its last tenth.
+The effective ramp is v(C_R) plus the charge that the comparator's ramp input has taken
+since the release, over the ramp node's capacitance. offset is the crossing's shift referred
+to the input (buffer, sampler and comparator trip, vhold_eff = vin + offset) and delay the
+comparator's delay on the ramp at that level. Levels rise strictly, and the ramp rises over
+its last tenth.
 """
 from __future__ import annotations
 

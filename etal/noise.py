@@ -288,7 +288,7 @@ def worst_level(per_level: dict[float, Sequence[tuple[str, float]]]) -> tuple[fl
     return best
 
 
-def _level_lines(run_dir: str, k: int, c_hold: float, c_ramp: float, temp_c: float,
+def level_lines(run_dir: str, k: int, c_hold: float, c_ramp: float, temp_c: float,
                  t_window: float, f_lo: float):
     j = lambda name: os.path.join(run_dir, name)  # noqa: E731
     h = read_spectrum(j(f"noise_hold_{k}.txt"), 4)
@@ -331,7 +331,7 @@ def main(argv: list[str]) -> int:
     c_hold, c_ramp = read_caps(os.path.join(run_dir, "caps.txt"))
     per_level = {}
     for k, lv in enumerate(levels):
-        per_level[lv] = _level_lines(run_dir, k, c_hold, c_ramp, temp, a.window, a.flo)
+        per_level[lv] = level_lines(run_dir, k, c_hold, c_ramp, temp, a.window, a.flo)
     lv, vn = worst_level(per_level)
     print(f"vn_uv = {vn:.4g}")
     print(f"vn_level_v = {lv:.4g}")

@@ -1,22 +1,6 @@
 #-------------------------------------------------------------------------------
 # make_plots.py   datasheet plots from a sign-off run's tables
 #-------------------------------------------------------------------------------
-"""Datasheet plots of the buffer's gm and the comparator's delay and offset over common mode.
-
-Reads the tables that the gm and cmp_delay benches leave in their run folders, one sub-folder a
-corner (as `signoff sim CONFIG gm cmp_delay --corner typ,slow,fast` lays them out):
-    GM_DIR/<corner>/gm_table.txt        vcm_V gm_S          (etal.gm, the gm bench's post)
-    DELAY_DIR/<corner>/delay_table.txt  level_v delay_ns offset_mv   (benches/cmp_delay.sp)
-and writes doc/plots/gm_vcm.png and doc/plots/cmp_delay.png. Each caption names the run folder,
-the corners and the date of the tables, and the view of the cells (--gm-view, --delay-view).
-A missing corner, a missing or garbled table is an error (exit non-zero), never a blank curve.
-
-    python3 doc/plots/make_plots.py --gm-dir build/signoff/etal.sim.gm/spec/gm \
-        --delay-dir build/signoff/etal.sim.cmp_delay/spec/cmp_delay [--corners typ,slow,fast] \
-        [--gm-run TEXT] [--delay-run TEXT]   (the caption's name of each run; default its folder)
-        [--gm-view TEXT] [--delay-view TEXT] (the caption's view of the cells; default Schematic)
-"""
-
 import argparse
 import datetime
 import os
@@ -30,7 +14,9 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, ROOT)
 
 from etal import delay as D  # noqa: E402
-from etal import table  # noqa: E402  (the table reader the cmp_delay bench's post uses)
+from etal import histogram, linearity, table  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model as model_bench  # noqa: E402
 
 STYLE = {"typ": ("k", "-"), "slow": ("tab:blue", "--"), "fast": ("tab:red", "-."),
          "xslow": ("tab:cyan", ":"), "xfast": ("tab:orange", ":")}
@@ -128,27 +114,207 @@ def plot_delay(delay_dir, corners, out, run=None, view="Schematic"):
     plt.close(fig)
 
 
+def read_stab_table(path):
+    """stab bench's stab_table.txt: `smp level_v fu_hz pm_deg` rows (smp 1 tracking, 0 open)."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"stab table missing: {path}")
+    arr = np.array(table.read_rows(path, 4), dtype=float)
+    if len(arr) < 10:
+        raise ValueError(f"{path}: {len(arr)} rows, too few for a stab table")
+    return arr
+
+
+def plot_stab(spec, corners, out, run, view):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    paths = [os.path.join(spec, "stab", c, "stab_table.txt") for c in corners]
+    fig, ax = plt.subplots(figsize=(6.4, 3.9), dpi=100)
+    for c, p in zip(corners, paths):
+        arr = read_stab_table(p)
+        color, _ = STYLE.get(c, (None, "-"))
+        for smp, ls, what in ((1, "-", "tracking"), (0, ":", "sampler open")):
+            rows = arr[arr[:, 0] == smp]
+            if len(rows) == 0:
+                raise ValueError(f"{p}: no rows with the sampler {what}")
+            ax.plot(rows[:, 1], rows[:, 3], color=color, ls=ls, marker=".", ms=3, lw=1.2,
+                    label=f"{c}, {what}: min {rows[:, 3].min():.1f} deg")
+    ax.axhline(55, color="0.5", lw=0.8, ls="--")
+    ax.set_xlabel("input (V)")
+    ax.set_ylabel("phase margin (deg)")
+    ax.set_xlim(0.1, 2.5)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=6.5, ncol=2)
+    ax.set_title("etal_buf phase margin in unity gain, next stages as in use (row: >= 55 deg)",
+                 fontsize=9)
+    _caption(fig, f"{view}. stab bench (benches/stab.sp), {run}.")
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
+NOISE_LINES = [("vn_ktc_hold_uv", "kT/C, C_H"), ("vn_ktc_ramp_uv", "kT/C, C_R"),
+               ("vn_buffer_uv", "buffer, bias"), ("vn_comparator_uv", "comparator"),
+               ("vn_ramp_uv", "ramp source"), ("vn_uv", "total (RSS)")]
+
+
+def read_printed(path, names):
+    """`name = number` lines of a bench's log, for the names asked; a missing one is an error."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"bench log missing: {path}")
+    found = {}
+    with open(path) as fh:
+        for line in fh:
+            parts = line.split(" = ")
+            if len(parts) == 2 and parts[0].strip() in names:
+                found[parts[0].strip()] = float(parts[1])
+    missing = [n for n in names if n not in found or not np.isfinite(found[n])]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+def plot_noise(spec, corners, out, run, view):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    names = [n for n, _ in NOISE_LINES]
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    width = 0.8 / len(corners)
+    x = np.arange(len(NOISE_LINES))
+    for i, c in enumerate(corners):
+        vals = read_printed(os.path.join(spec, "noise", c, "command.log"), names)
+        color, _ = STYLE.get(c, (None, "-"))
+        ax.bar(x + (i - (len(corners) - 1) / 2) * width, [vals[n] for n in names], width,
+               color=color, alpha=0.75, label=f"{c}: {vals['vn_uv']:.0f} uV")
+    ax.axhline(500, color="0.4", lw=0.8, ls="--")
+    ax.axhline(300, color="0.6", lw=0.8, ls=":")
+    ax.set_xticks(x, [label for _, label in NOISE_LINES], fontsize=7)
+    ax.set_ylabel("input-referred noise (uV rms)")
+    ax.grid(True, axis="y", lw=0.3)
+    ax.legend(fontsize=7)
+    ax.set_title("Channel noise lines at the worst level, an estimate (.noise plus kT/C)",
+                 fontsize=9)
+    _caption(fig, f"{view}. noise bench (benches/noise.py, benches/noise.sp, post etal.noise) at "
+             f"the corner's searched trim, {run}. Limit 500 uV (dashed), stretch 300 uV (dotted).")
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def plot_offset(spec, out, run, view, samples_min=10):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    base = os.path.join(spec, "offset")
+    folders = sorted(f for f in os.listdir(base) if "_sample_" in f) if os.path.isdir(base) else []
+    if len(folders) < samples_min:
+        raise ValueError(f"{base}: {len(folders)} mismatch samples, {samples_min} at least")
+    fig, ax = plt.subplots(figsize=(6.4, 3.9), dpi=100)
+    resid = []
+    for f in folders:
+        rows = np.array(table.read_rows(os.path.join(base, f, "offset_table.txt"), 3))
+        lev, tot = rows[:, 0], rows[:, 1]
+        ax.plot(lev, tot, color="tab:blue", lw=0.7, alpha=0.6, marker=".", ms=2)
+        line = np.interp(lev, [lev[0], lev[-1]], [tot[0], tot[-1]])
+        resid.append(np.max(np.abs(tot - line)) / 2.490)
+    resid = np.array(resid)
+    ax.set_xlabel("input (V)")
+    ax.set_ylabel("buffer + comparator offset (mV)")
+    ax.grid(True, lw=0.3)
+    ax.set_title(f"Offset over the input, {len(folders)} samples at typ; endpoint residual "
+                 f"{resid.mean():.2f} +- {resid.std(ddof=1):.2f} LSB", fontsize=9)
+    _caption(fig, f"{view}. offset bench (benches/offset.sp, post etal.offset), {run}.")
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def read_hist_record(spec, corner):
+    """The model bench's histogram record: one code a conversion, input rising from V_HIST[0]."""
+    path = os.path.join(spec, "model", corner, "codes_hist.txt")
+    codes = histogram.read_codes(path)
+    if len(codes) < 1024 * 4:
+        raise ValueError(f"{path}: {len(codes)} conversions, too few for a histogram")
+    vin = model_bench.V_HIST[0] + np.arange(len(codes)) * linearity.LSB_V / model_bench.HITS_PER_CODE
+    return vin, codes
+
+
+def plot_model(spec, corners, out_transfer, out_dnl, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig1, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=100, sharex=False)
+    fig2, axes = plt.subplots(len(corners), 1, figsize=(6.4, 1.6 * len(corners) + 1.0), dpi=100,
+                              sharex=True, squeeze=False)
+    for i, c in enumerate(corners):
+        vin, codes = read_hist_record(spec, c)
+        dnl, inl = histogram.dnl_inl(histogram.code_histogram(codes))
+        color, ls = STYLE.get(c, (None, "-"))
+        pick = slice(0, None, 200)
+        ax1.plot(vin[pick], codes[pick], color=color, ls=ls, lw=1.0, label=c)
+        ax2.plot(np.arange(1, 1024), inl, color=color, ls=ls, lw=0.9,
+                 label=f"{c}: max |INL| {np.max(np.abs(inl)):.2f} LSB")
+        ax = axes[i][0]
+        ax.plot(np.arange(1, 1023), dnl, color=color, lw=0.5)
+        ax.set_ylabel(f"DNL, {c} (LSB)", fontsize=7)
+        ax.set_ylim(-0.5, 0.5)
+        ax.grid(True, lw=0.3)
+        ax.text(0.99, 0.9, f"max |DNL| {np.max(np.abs(dnl)):.3f} LSB", transform=ax.transAxes,
+                ha="right", va="top", fontsize=7)
+    ax1.set_xlabel("input (V)")
+    ax1.set_ylabel("code")
+    ax1.set_xlim(0, 2.9)
+    ax1.grid(True, lw=0.3)
+    ax1.legend(fontsize=7)
+    ax1.set_title("Model transfer at the searched trim, and its endpoint INL (row: <= 1 LSB)",
+                  fontsize=9)
+    ax2.set_xlabel("code")
+    ax2.set_ylabel("INL (LSB)")
+    ax2.grid(True, lw=0.3)
+    ax2.legend(fontsize=7)
+    axes[-1][0].set_xlabel("code")
+    axes[0][0].set_title("Model histogram DNL (row: <= 0.5 LSB)", fontsize=9)
+    text = (f"Model, tables from the transistors at each corner (buffer extracted). model bench "
+            f"(benches/model.py, model/etal_model.sv), {run}; {model_bench.HITS_PER_CODE} "
+            f"conversions a code, noise drawn, fixed seed.")
+    for fig, out in ((fig1, out_transfer), (fig2, out_dnl)):
+        _caption(fig, text)
+        fig.tight_layout(rect=(0, 0.06, 1, 1))
+        fig.savefig(out)
+        plt.close(fig)
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--gm-dir", default=os.path.join(ROOT, "build/signoff/etal.sim.gm/spec/gm"))
-    ap.add_argument("--delay-dir",
-                    default=os.path.join(ROOT, "build/signoff/etal.sim.cmp_delay/spec/cmp_delay"))
+    ap = argparse.ArgumentParser(description="datasheet plots from a sign-off run's tables")
+    ap.add_argument("--spec", required=True, help="the run's spec folder (build/signoff/etal/spec)")
+    ap.add_argument("--run", required=True, help="the caption's name of the run")
     ap.add_argument("--corners", default="typ,slow,fast")
     ap.add_argument("--out", default=HERE)
-    ap.add_argument("--gm-run", default=None, help="caption's name of the gm run (default: its folder)")
-    ap.add_argument("--delay-run", default=None, help="caption's name of the cmp_delay run")
-    ap.add_argument("--gm-view", default="Schematic", help="caption's view of the buffer")
-    ap.add_argument("--delay-view", default="Schematic", help="caption's view of the cells")
+    ap.add_argument("--buffer-view", default="Buffer extracted, other blocks schematic")
+    ap.add_argument("--cell-view", default="Schematic")
     args = ap.parse_args(argv)
     corners = [c for c in args.corners.split(",") if c]
     if not corners:
         raise SystemExit("make_plots: no corners")
-    plot_gm(args.gm_dir, corners, os.path.join(args.out, "gm_vcm.png"), args.gm_run,
-            view=args.gm_view)
-    plot_delay(args.delay_dir, corners, os.path.join(args.out, "cmp_delay.png"), args.delay_run,
-               view=args.delay_view)
-    for name in ("gm_vcm.png", "cmp_delay.png"):
-        size = os.path.getsize(os.path.join(args.out, name))
+    spec, out = args.spec, args.out
+    plot_gm(os.path.join(spec, "gm"), corners, os.path.join(out, "gm_vcm.png"), args.run,
+            view=args.buffer_view)
+    plot_stab(spec, corners, os.path.join(out, "stab_pm.png"), args.run, args.buffer_view)
+    plot_noise(spec, corners, os.path.join(out, "noise_lines.png"), args.run, args.buffer_view)
+    plot_delay(os.path.join(spec, "cmp_delay"), corners, os.path.join(out, "cmp_delay.png"),
+               args.run, view=args.cell_view)
+    plot_offset(spec, os.path.join(out, "offset_mismatch.png"), args.run, args.buffer_view)
+    plot_model(spec, corners, os.path.join(out, "model_transfer.png"),
+               os.path.join(out, "model_dnl.png"), args.run)
+    names = ["gm_vcm.png", "stab_pm.png", "noise_lines.png", "cmp_delay.png", "offset_mismatch.png",
+             "model_transfer.png", "model_dnl.png"]
+    for name in names:
+        size = os.path.getsize(os.path.join(out, name))
         if size > 100_000:
             raise SystemExit(f"make_plots: {name} is {size} bytes, over 100 kB")
         print(f"{name}: {size} bytes")
