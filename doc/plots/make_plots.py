@@ -248,8 +248,8 @@ def plot_model(spec, corners, out_transfer, out_dnl, run):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig1, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=100, sharex=False)
-    fig2, axes = plt.subplots(len(corners), 1, figsize=(6.4, 1.6 * len(corners) + 1.0), dpi=100,
+    fig1, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=80, sharex=False)
+    fig2, axes = plt.subplots(len(corners), 1, figsize=(6.4, 1.6 * len(corners) + 1.0), dpi=80,
                               sharex=True, squeeze=False)
     for i, c in enumerate(corners):
         vin, codes = read_hist_record(spec, c)

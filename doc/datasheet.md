@@ -1,88 +1,238 @@
-# ETAL datasheet (first cut: buffer drawn, other blocks schematic)
+# ETAL datasheet
 
-10-bit, 10 kS/s single-slope ADC channel, IHP SG13G2: sg13_hv devices on VDDA, sg13g2_stdcell
-controller on VDDD. Every figure here comes from the whole CI run of 2026-12-25 14:51 (`.ci/run`
-in a fresh clone of commit 39725a3: `signoff run` of signoff/etal.toml and
-signoff/etal_buf.toml), with the buffer extracted from its layout (capacitance only) and every
-other block a schematic, unless it says otherwise. Figures of the model and the flow do not
-exist yet.
+## 1. Description
 
-## Pins (etal_adc and etal_ctrl)
+ETAL is a 10-bit, 10 kS/s single-slope ADC channel for slow sensor voltages over 0.1 to 2.5 V,
+built in IHP SG13G2. The analog part runs on sg13_hv devices from VDDA (3.0 to 3.6 V), and the
+controller is synthesisable SystemVerilog on sg13g2_stdcell at VDDD (1.08 to 1.32 V). The input
+buffer is a two-stage rail-to-rail amplifier in unity gain whose input-stage gm is regulated by
+current switches and 1:3 mirrors, so that a pair working alone near a rail carries four times
+its tail current. The held input and a trimmed ramp on 20 pF meet in a pre-balanced
+continuous-time comparator, and the controller counts clocks until they cross. A test pin
+switches the buffer input to an on-chip divider at VDDA/2, so a production tester checks the
+channel from digital pins alone.
 
-| pin | level | direction | what it is |
-|---|---|---|---|
-| vdda, vssa | 3.0 to 3.6 V | supply | analog rail; vssa is also the logic ground |
-| vddd | 1.08 to 1.32 V | supply | logic rail (controller, level shifters' low side) |
-| vin | 0.1 to 2.5 V (0 to VDDA) | in | sensor input; 0 V reads 0, above the range reads 1023 |
-| clk | VDDD | in | 12.8 MHz; a frame is 1280 clocks (100 us) |
-| rst_n | VDDD | in | asynchronous reset; outputs are known during and after it |
-| tst | VDDD | in | test mode: the buffer converts the on-chip divider (VDDA/2) from the next frame |
-| trim[3:0] | VDDD | in | ramp trim, 0 to 15: I_R = ib (71 + 2 k) / (150 - 3 k), steps of 4.8 to 4.9 %, 2.03:1 over the range; loaded at the frame start |
-| code[9:0], eoc | VDDD | out | result of the last frame; eoc one clock at clock 1260, none in the first frame |
+Every figure in this datasheet comes from the whole CI run of 2026-12-25 19:10 (`.ci/run` in a fresh clone of commit ed355e7, with an empty HOME), unless it names another
+run. In that run the buffer was simulated from its drawn layout (extracted, capacitance only),
+the other analog blocks from their schematics with junction areas and estimated wire loads,
+the controller as RTL through d_cosim, and the system linearity on the real-number model.
 
-## Operating conditions and characteristics
+## 2. Ports
 
-| quantity | typ | slow | fast | limit |
+The analog top ip/etal_adc.spice and the controller rtl/etal_ctrl.sv have the ports below.
+The controller's outputs smp, rrst, tst_o and trim_o drive the analog top's smp, rrst, tst and
+trim inputs, and the analog top's cmp drives the controller's cmp.
+
+| port | block | direction | level | function |
 |---|---|---|---|---|
-| conditions | tt, 3.3 V, 27 C | ss, 3.0 V, 0 C, wcs R/C | ff, 3.6 V, 85 C, bcs R/C | |
-| code of 1.3 V (ideal 502), after the trim search | 495 | 478 | 480 | within 25 at typ, 50 at every corner |
-| code of 0.1 V / 2.5 V | 22 / 968 | 20 / 935 | 21 / 939 | >= 8 / <= 1015 |
-| trim code chosen | 7 | 11 | 4 | 0 to 15 |
-| linearity at 1.3 and 1.9 V, endpoint fit 0.2 / 2.4 V (integer / fractional) | 0.27 / 0.087 LSB | 0.45 / 0.100 LSB | 0.50 / 0.162 LSB | 1.5 LSB |
-| test-mode code against VDDA/2 at the pin | 0 LSB | 0 LSB | 0 LSB | 2 LSB |
-| code of 1.3 V in a second frame, after 2.8 V and a late VDDA, against a first frame | 0 LSB | 0 LSB | 0 LSB | 1 LSB |
-| channel noise, estimate (.noise plus kT/C, at the searched trim) | 371.3 uV | 366.1 uV | 386.0 uV | 500 uV (stretch 300) |
-| buffer gm max/min over 0.1 to 2.5 V | 1.271 | 1.262 | 1.353 | 1.4 |
-| buffer phase margin, worst over 0.1 to 2.5 V, tracking / sampler open | 74.5 / 82.1 deg | 76.2 / 83.5 deg | 71.9 / 79.3 deg | 55 deg |
-| comparator delay on the ramp, worst / change over CM | 45.7 / 5.3 ns | 45.6 / 5.7 ns | 47.7 / 5.8 ns | 60 / 12 ns |
-| bias start-up (settle after VDDA passes 90 %) | 10.78 us | 10.89 us | 10.75 us | 20 us |
-| supply current, both rails, over a frame | 176.1 uA | | | 300 uA at typ |
+| vdda, vssa | etal_adc | supply | 3.0 to 3.6 V | analog rail; vssa is also the logic ground |
+| vddd | etal_adc, etal_ctrl | supply | 1.08 to 1.32 V | logic rail, low side of the level shifters |
+| vin | etal_adc | in | 0 to VDDA | input, converted over 0.1 to 2.5 V |
+| smp, rrst, tst, trim[3:0] | etal_adc | in | VDDD | controls from etal_ctrl |
+| cmp | etal_adc | out | VDDD | 1 when the ramp is above the held input |
+| clk | etal_ctrl | in | VDDD | 12.8 MHz clock |
+| rst_n | etal_ctrl | in | VDDD | asynchronous reset, active low, released through two flops |
+| tst | etal_ctrl | in | VDDD | test mode request, taken at the next frame start |
+| trim[3:0] | etal_ctrl | in | VDDD | ramp trim code, taken at the next frame start |
+| code[9:0] | etal_ctrl | out | VDDD | result of the last frame, updated at clock 1260 |
+| eoc | etal_ctrl | out | VDDD | one clock high at clock 1260, not in the first frame after reset |
 
-Over 10 mismatch samples at typical the gm ratio lies between 1.263 and 1.283; over 4 the
-linearity error lies between 0.18 and 0.73 LSB (fractional 0.12 to 0.18 LSB). Over 30 samples
-the residual of the buffer and comparator offset at 1.3 and 1.9 V after the endpoint line
-reaches 1.25 LSB at 3 sigma. On a chip trimmed once at 27 C and 3.3 V the ramp slope moves
-0.69 % at most over the corners' temperatures and VDDA 3.0 / 3.6 V, and 2.5 V reads 931 to
-970. The trim covers the crossings of transistors and passives with a code to spare at both
-ends (doc/crossings.md).
+## 3. Operating conditions
 
-Not met yet: the crossing time's nonlinear part at the fast corner, 0.114 clock against the
-0.05 of the design review's DR-5 budget (doc/failures/203); the offset change over the input
-range under mismatch, 1.25 LSB against the 0.5 LSB of the analog chain's linearity budget
-(doc/failures/503); the noise stretch (300 uV).
+The channel is specified over the conditions below. The three corners that every figure is
+given at are typ (tt, 3.3 V, 27 C, typical passives), slow (ss, 3.0 V, 0 C, rppd and cap_cmim
+at wcs) and fast (ff, 3.6 V, 85 C, rppd and cap_cmim at bcs), with VDDD at 1.2, 1.08 and
+1.32 V.
 
-## Layout
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA | 3.0 | 3.3 | 3.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 85 | C |
+| input range converted | 0.1 | | 2.5 | V |
+| clock | | 12.8 | | MHz |
+| conversion rate | | 10 | | kS/s |
 
-The buffer is drawn (layout/etal_buf.tcl, 170.7 x 365.0 um): each input pair common-centroid
-with dummies at both ends, the 1:3 mirrors and the current switches' replica stacks
-interdigitated from one unit. Its own sign-off passes DRC, LVS and extraction, with gm_ratio
-met extracted at every corner.
+## 4. Frame timing
 
-![etal_buf layout](plots/etal_buf_layout.png)
+A conversion is a frame of 1280 clocks (100 us). Clock k is the clock period in which the
+frame counter holds k. The controller's outputs change on the rising edge that begins a clock,
+as the table gives.
 
-## Power-up and supply dips
+| clocks | smp | rrst | counter | what happens |
+|---|---|---|---|---|
+| 0 to 199 | 1 | 1 | held | the buffer tracks the input onto C_H; the comparator is balanced on the buffer; tst and trim are taken at clock 0 |
+| 200 to 215 | 0 | 1 | held | hold; the sampler's pedestal settles |
+| 216 to 235 | 0 | 0 | held | the ramp runs from about 0.05 V (lead) |
+| 236 to 1259 | 0 | 0 | count 0 to 1023 | the code is the count at the first synchronised sample of cmp = 1 |
+| 1260 to 1279 | 0 | 1 | held | code and eoc update at clock 1260; C_R is reset |
+
+cmp already 1 at count 0 gives code 0, and no cmp = 1 by the end of clock 1259 gives code 1023.
+The ideal code of an input v is (v - 0.05 V) / 2.490 mV, so 1.3 V is code 502. The comparator's
+delay, the level shifters and the two-flop synchroniser add a few counts, which fall in the
+offset. After rst_n rises, the reset synchroniser holds the controller for two more rising
+edges, and the third rising edge starts clock 0 of the first frame.
+
+## 5. Trim procedure
+
+The ramp current is I_R = ib (71 + 2k) / (150 - 3k) for trim code k from 0 to 15, in steps of
+4.8 to 4.9 %, 2.03:1 over the range. The trim must be searched once a chip: pick the lowest
+code whose ramp reaches 2.6 V within 1040 clocks of its release (20 clocks of lead and 1024
+counts, less about 4 clocks of fixed delay). Then the top of the range is kept, and the gain
+lies between 0 and one step (+4.9 %) above nominal. The benches search the trim on the ramp
+alone. From the pins, the nearest equivalent is the lowest code at which an input of 2.6 V
+reads below 1023; that procedure was not run here. Trim and tst written at any time take
+effect at the next frame start. The codes that the search picked in the CI run of 19:10 are
+given below.
+
+| corner | typ | slow | fast |
+|---|---|---|---|
+| trim code searched | 7 | 11 | 4 |
+| code of 2.5 V at that trim | 968 | 935 | 939 |
+| code of 2.5 V at a trim kept from 27 C and 3.3 V, VDDA 3.0 / 3.6 V | 970 / 966 | 935 / 931 | 943 / 939 |
+
+## 6. Test mode
+
+With tst high at a frame start, the frame converts the midpoint of an on-chip divider of two
+110 kOhm rppd resistors across VDDA instead of vin, and draws 15 uA more from VDDA. Both arms
+of the divider have the same switch, so the midpoint stays at VDDA/2. A tester compares the
+test-mode code with the code that an external input at VDDA/2 gives. The test_mode figure of
+section 8 is that difference.
+
+## 7. Power-up and supply dips
 
 The controller runs from VDDD and cannot see VDDA. The first frame after reset raises no eoc,
 so a VDDA that comes up late is covered as long as the bias has settled before the second
 frame starts. The following rules apply:
 
 1. VDDA must have been within 3.0 to 3.6 V for 20 us when the second frame after the release
-   of rst_n starts, 100 us after the release. The bias settles within 10.9 us of VDDA passing
-   90 % (startup row, limit 20 us). VDDA may therefore rise after VDDD and rst_n. The conv
-   bench checks VDDA rising 20 us after VDDD and the release: frame 1 (2.8 V) raises no eoc,
-   and frame 2 (1.3 V) gives the code of a first frame at 1.3 V within 1 LSB.
-2. After a VDDA dip below 3.0 V, hold rst_n low until VDDA has been back in range for 20 us.
-   A frame during which VDDA dipped gives a wrong code with eoc, and the channel has no way
-   to flag it.
-3. Write trim and tst at any time: both are taken at the next frame start.
+   of rst_n starts. The bias settles within 10.9 us of VDDA passing 90 % (startup row). The
+   conv bench runs VDDA rising 20 us after VDDD and the release: frame 1 (2.8 V) raises no
+   eoc, and frame 2 (1.3 V) gives the code of a first frame at 1.3 V within 1 LSB.
+2. After a VDDA dip below 3.0 V, rst_n must be held low until VDDA has been back in range for
+   20 us. A frame during which VDDA dipped gives a wrong code with eoc, and the channel cannot
+   flag it.
 
-## Curves
+## 8. Characteristics
 
-![buffer input-stage gm over common mode, typ, slow, fast](plots/gm_vcm.png)
+Table 8.1 gives every figure of the channel at the three corners, with its limit, its view and
+the bench that made it. Rows marked (project) are this design's own rows, from its design
+review. Where a row runs mismatch samples, the spread of the samples at typ is given. Figures
+in bold miss their limit and stand in signoff/pending with their recorded attempts.
 
-![comparator delay and offset over common mode, typ, slow, fast](plots/cmp_delay.png)
+Table 8.1. Channel characteristics (the CI run of 19:10).
 
-Both plots are made by doc/plots/make_plots.py from the gm and cmp_delay tables of the whole CI
-run named above (build/signoff/etal/spec/gm and .../cmp_delay of that clone); their captions
-name the run and the view. The layout plot is made by doc/plots/etal_buf_layout.py from
-build/layout/etal_buf.gds.
+| figure | min | typ | max | limit | view | bench |
+|---|---|---|---|---|---|---|
+| buffer gm max/min, 0.1 to 2.5 V, 10 mV steps | 1.262 (slow) | 1.271 | 1.353 (fast) | <= 1.4 | extracted | gm |
+| the same, 10 mismatch samples at typ | 1.263 | | 1.283 | <= 1.4 | extracted | gm |
+| buffer phase margin, worst over 0.1 to 2.5 V, tracking | 71.9 (fast) | 74.5 | 76.2 (slow) | >= 55 deg | extracted | stab |
+| the same, sampler open | 79.3 (fast) | 82.1 | 83.5 (slow) | >= 55 deg | extracted | stab |
+| channel noise, estimate, worst of 0.1 / 1.3 / 2.5 V | 366.1 (slow) | 371.3 | 386.0 (fast) | <= 500 uV (stretch 300) | extracted | noise |
+| \|code(1.3 V) - 502\| after the trim search | 7 (typ) | 7 | 24 (slow) | <= 25 at typ, <= 50 | extracted | conv |
+| linearity at 1.3 and 1.9 V, endpoint fit through 0.2 and 2.4 V | 0.27 (typ) | 0.27 | 0.50 (fast) | <= 1.5 LSB | extracted | conv |
+| the same, 4 mismatch samples at typ | 0.18 | | 0.73 | <= 1.5 LSB | extracted | conv |
+| the same on fractional codes (crossing time) | 0.087 (typ) | 0.087 | 0.162 (fast) | | extracted | conv |
+| test-mode code against VDDA/2 at the pin | 0 | 0 | 0 | <= 2 LSB | extracted | conv |
+| divider midpoint against VDDA/2 | 0.022 (fast) | 0.035 | 0.078 (slow) | | extracted | conv |
+| code of 0.1 V / 2.5 V | 20 / 935 (slow) | 22 / 968 | 22 / 968 (typ) | >= 8 / <= 1015 | extracted | conv |
+| second frame at 1.3 V after 2.8 V, VDDA 20 us late (project) | 0 | 0 | 0 | <= 1 LSB | extracted | conv |
+| DNL, 1024-code histogram, about 100 conversions a code | 0.112 (slow) | 0.121 | 0.121 (typ) | <= 0.5 LSB | model | model |
+| INL, endpoint | 0.197 (slow) | 0.278 | 0.408 (fast) | <= 1 LSB (stretch 0.5) | model | model |
+| model linearity at 1.3 and 1.9 V on crossing times, endpoint fit through 0.2 and 2.4 V | 0.135 (slow) | 0.141 | 0.232 (fast) | | model | model |
+| \|model code - transistor code\| at 1.3 V, same trim (crossing times beside it) | 0 (typ) | 0 (0.024) | 1 (fast, 0.032) | <= 1 LSB | model, extracted | model |
+| noise a conversion in the model, estimate at 1.3 V | 257 (slow) | 268 | 290 (fast) | | extracted | model |
+| supply current, both rails, over a frame, worst end of the range (analog 162.7, logic 14.1) | | 176.8 | | <= 300 uA at typ | extracted | power |
+| bias start-up, after VDDA passes 90 % | 10.75 (fast) | 10.78 | 10.89 (slow) | <= 20 us | schematic | startup |
+| comparator delay on the ramp, worst over common mode (project) | 45.6 (slow) | 45.7 | 47.7 (fast) | <= 60 ns | schematic | cmp_delay |
+| its change over common mode (project) | 5.3 (typ) | 5.3 | 5.8 (fast) | <= 12 ns | schematic | cmp_delay |
+| hold error, nonlinear part over 25 levels (project) | 0.019 (slow) | 0.030 | 0.044 (fast) | <= 0.05 LSB | extracted | hold |
+| crossing time, nonlinear part over 25 levels (project) | 0.022 (slow) | 0.037 | **0.114 (fast)** | <= 0.05 clock | extracted | hold |
+| offset residual at 1.3 / 1.9 V after the endpoint line, 3 sigma of 30 samples at typ (project) | | **1.25** | | <= 0.5 LSB | extracted | offset |
+| ramp slope change at a kept trim, VDDA 3.0 / 3.6 V (project) | 0.13 (fast) | 0.19 / 0.26 | 0.69 (slow) | <= 3 % | extracted | drift |
+| ramp bow at 2.73 V, trim 15 (project) | 0.027 (slow) | 0.029 | 0.054 (fast) | <= 0.1 LSB | schematic | headroom |
+| buffer error change 2.5 to 2.73 V, slow (project) | | 0.0003 | | <= 0.05 LSB | extracted | headroom |
+| comparator delay change 2.5 to 2.73 V (project) | 0.001 (slow) | 3.58 | 3.58 (typ) | <= 12 ns | schematic | headroom |
+| level shifters at VDDA 3.0 / 3.6 V against VDDD 1.08 / 1.32 V (project) | works | works | works | works | schematic | lsu |
+| trim codes to spare, passives of the other end (project) | 1 | | 1 | >= 1 | extracted | trim |
+| \|code(1.3 V) - 502\|, passives of the other end (project) | 19 (fast) | | 20 (slow) | <= 50 LSB | extracted | trim |
+
+Table 8.2 gives the controller's figures.
+
+Table 8.2. Controller (the CI run of 19:10).
+
+| figure | value | limit | view | bench |
+|---|---|---|---|---|
+| failed checks of the logic bench around the model (497,719 checks over 45 conversions) | 0 | 0 | RTL, model | logic |
+| output bits unknown during and after reset, Icarus (29,814 samples) | 0 | 0 | RTL | reset |
+| routing and DRC violations of the routed block (chip density rules apart: 15) | 0 | 0 | routed | flow |
+| worst setup and hold slack, slow and fast, 5 % derate (hold at fast) | 0.062 ns | >= 0 ns | routed | flow |
+| worst setup slack (an output at slow) / recovery and removal of the synchronised reset | 61.38 / 76.24 and 0.200 ns | >= 0 ns | routed | flow |
+
+The controller is placed and routed by the stock OpenROAD flow on ihp-sg13g2 (flow/config.mk,
+flow/run_flow.py, one thread). The routed block holds 204 cells, 45 of them flip-flops, in
+3,937 um2 of cell area on a core of 10,048 um2 (39.2 % utilisation). The detailed router
+leaves no DRC error or antenna violation, and the flow's KLayout deck reports only its 15 chip
+density rules, which the filled chip must meet rather than the block (doc/failures/821). The
+slack comes from OpenSTA on the routed netlist and its parasitics, at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty one at a time, with the one parasitic
+extraction of the flow. The flow's `make lvs` fails as installed and was not run.
+
+The drawn buffer alone (signoff/etal_buf.toml, same run) is clean in DRC, matches in LVS and
+meets its gm ratio extracted at the three corners. The buffer and the other blocks were also
+run once at the crossings of the corners, outside CI (doc/crossings.md).
+
+## 9. Curves
+
+The curves below are made by doc/plots/make_plots.py from the tables that the CI run of 19:10
+left in its run folders. Each caption names the run and the view.
+
+![buffer input-stage gm over common mode](plots/gm_vcm.png)
+
+![buffer phase margin over the input](plots/stab_pm.png)
+
+![channel noise lines](plots/noise_lines.png)
+
+![comparator delay and offset over common mode](plots/cmp_delay.png)
+
+![offset over the input, mismatch samples](plots/offset_mismatch.png)
+
+![model transfer and INL](plots/model_transfer.png)
+
+![model histogram DNL](plots/model_dnl.png)
+
+## 10. Layout
+
+The buffer is drawn by layout/etal_buf.tcl from the kit's device generators in Magic and
+measures 170.7 x 365.0 um. Each input pair is common-centroid with dummies at both ends, and
+the 1:3 mirrors and the current switches' replica stacks are interdigitated from one unit.
+The plot is made by doc/plots/etal_buf_layout.py from build/layout/etal_buf.gds.
+
+![etal_buf layout](plots/etal_buf_layout.png)
+
+## 11. Verification
+
+Table 11.1 lists the benches behind the figures. Each runs under `signoff`, at every corner
+unless it says otherwise, with one ngspice thread a run.
+
+Table 11.1. Benches.
+
+| bench | what it runs |
+|---|---|
+| gm | the buffer as a follower with its next stages, input ramped up and down at 10 V/ms; gm from the difference of the two errors, gm = 2 s C_c / (e_up - e_down), in 10 mV steps |
+| stab | Middlebrook's voltage injection in the unity-gain loop, 25 levels tracking and 7 with the sampler open |
+| noise | the corner's trim search, then .noise of each source once (buffer at the hold node, comparator at its trip point, ramp current weighted by the count window from 1 Hz) plus kT/C of C_H and C_R, summed as RSS |
+| startup | the bias with its loads at a 1 us and a 100 us supply ramp and a dip to 0.5 V |
+| conv | the trim search on the ramp alone, then one transistor frame a level with the controller acting through d_cosim, and a two-frame run with VDDA late |
+| power | a frame at each end of the range, and the synthesised controller in kit transistors |
+| cmp_delay, offset, headroom, lsu | the comparator on the channel's ramp at 25 levels; buffer and comparator DC offset at four levels; linearity up to 2.73 V; both level shifters at four supply pairs |
+| hold, drift, trim | 25 levels with bench controls; the slope at a trim kept from 27 C; the trim with the passives of the other end |
+| model | the corner's own trim search; tables from transistor runs at that trim (the effective ramp, v(C_R) plus the comparator input's charge over the ramp node's capacitance; offset and delay at 28 levels from 0.05 to 2.75 V; the fixed delays; noise at 1.3 V); a 1.3 V transistor frame; the model's 1.3 V conversion without its noise draw and its histogram with it |
+| logic, reset, flow | the controller around the model in Icarus; its reset test in Icarus; the stock OpenROAD flow at slow and fast |
+
+## 12. Open items
+
+Two rows are missed and stand in signoff/pending, each with its attempts recorded. The crossing
+time's nonlinear part at the fast corner is 0.114 clock against 0.05 (doc/failures/203, four
+attempts). The offset residual under mismatch is 1.25 LSB against 0.5, set by the comparator's
+4u/2u mirror (doc/failures/503, three attempts). The noise stretch of 300 uV is not met.
