@@ -2,15 +2,15 @@
 
 ## 1. Description
 
-ETAL is product IP for the sensor hub of a wearable: one single-slope ADC channel that
-digitises slow sensor voltages (thermistor dividers, electrodermal bridges) over 0.1 to 2.5 V
-with 10 bits at 10 kS/s, for channel noise under 500 uV rms. Its analog part runs on sg13_hv
-devices from a 3.3 V rail (3.0 to 3.6 V, 0 to 85 C), and its controller is synthesisable
-SystemVerilog for sg13g2_stdcell at 1.2 V. The input buffer is a rail-to-rail amplifier whose
-input-stage gm is regulated by current switches and 1:3 mirrors, so that whichever input pair
-is alone carries four times its tail current. A test pin switches the buffer's input to an
-on-chip divider at VDDA/2, so a production tester checks the channel from digital pins alone.
-The datasheet is doc/datasheet.md.
+ETAL is product IP for the sensor hub of a wearable: one single-slope ADC channel that digitises
+slow sensor voltages (thermistor dividers, electrodermal bridges) over 0.1 to 2.5 V with 10 bits
+at 10 kS/s, for channel noise under 500 uV rms. Its analog part runs on sg13_hv devices from a
+3.3 V rail (3.0 to 3.6 V, 0 to 85 C), and its controller is synthesisable SystemVerilog for
+sg13g2_stdcell at 1.2 V. The input buffer is a rail-to-rail amplifier whose input-stage gm is
+regulated by current switches and 1:3 mirrors, so that whichever input pair is alone carries
+four times its tail current. A test pin switches the buffer's input to an on-chip divider at
+VDDA/2, so a production tester checks the channel from digital pins alone. The datasheet is
+doc/datasheet.md.
 
 ## 2. Block diagram
 
@@ -47,10 +47,12 @@ release returns at the crossing. The blocks are listed below, one file each.
 
 ## 3. Results
 
-The table gives every locked row of the specification as the whole CI run of 2026-12-25 19:10 (`.ci/run` in a fresh clone of commit ed355e7, with an empty HOME) measured it. The view column says whether a figure comes from the model, from schematics or
-from the extracted buffer (the other analog blocks are schematics with junction areas and
-estimated wire loads in every view). The project's own rows, the mismatch spreads and the
-controller's flow figures are in the datasheet, section 8.
+The table gives every locked row of the specification as the whole CI run of 2026-12-25 19:10
+(`.ci/run` in a fresh clone of commit ed355e7, with an empty HOME) measured it. The view column
+says whether a figure comes from the model, from schematics or from the extracted buffer (the
+other analog blocks are schematics with junction areas and estimated wire loads in every view).
+The project's own rows, the mismatch spreads and the controller's flow figures are in the
+datasheet, section 8.
 
 | row | limit | typ | slow | fast | bench | view |
 |---|---|---|---|---|---|---|
@@ -76,16 +78,17 @@ controller's flow figures are in the datasheet, section 8.
 | flow_slack (worst setup and hold, slow and fast, 5 % derate) | >= 0 ns | 0.062 | | | flow | routed |
 
 The drawn buffer alone (`signoff run signoff/etal_buf.toml`, same run) ends SIGNOFF PASS: DRC
-clean, LVS matched, gm_ratio extracted within 1.4 at the three corners, and both of its
-planted faults caught. The channel's configuration (`signoff run signoff/etal.toml`) ends
-SIGNOFF OPEN, because the two rows below are missed and stand in signoff/pending. Its two
-planted faults are caught: trim loaded at every clock fails the logic bench (1,723 failed
-checks), and the ramp's cascode gate on vssa fails inl (4.27 to 4.79 LSB).
+clean, LVS matched, gm_ratio extracted within 1.4 at the three corners, and both of its planted
+faults caught. The channel's configuration (`signoff run signoff/etal.toml`) ends SIGNOFF OPEN,
+because the two rows below are missed and stand in signoff/pending. Its two planted faults are
+caught: trim loaded at every clock fails the logic bench (1,723 failed checks), and the ramp's
+cascode gate on vssa fails inl (4.27 to 4.79 LSB).
 
-Two project rows of the design review are missed, each after the attempts that its failure
-note records, and stand in signoff/pending: the crossing time's nonlinear part at the fast
-corner (0.114 clock against 0.05, doc/failures/203) and the offset residual under mismatch
-(1.25 LSB against 0.5 at 3 sigma of 30 samples, doc/failures/503). The review table is doc/design_review.rst.
+Two project rows of the design review are missed, each after the attempts that its failure note
+records, and stand in signoff/pending: the crossing time's nonlinear part at the fast corner
+(0.114 clock against 0.05, doc/failures/203) and the offset residual under mismatch (1.25 LSB
+against 0.5 at 3 sigma of 30 samples, doc/failures/503). The review table is
+doc/design_review.rst.
 
 ## 4. Set-up
 
@@ -93,23 +96,23 @@ The project needs the machine's EDA image: ngspice 45 with XSPICE d_cosim, Veril
 Verilog, Yosys, Magic, OpenROAD with its flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit
 under `$PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`). `signoff`
 judges every figure against the locked rows of the specification, and its last line is the
-verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
-is on signoff/pending.
+verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
+on signoff/pending.
 
-Convert a voltage at typical (the trim search, then one transistor frame a level from 0 to
-2.8 V, test mode and VDDA/2):
+Convert a voltage at typical (the trim search, then one transistor frame a level from 0 to 2.8
+V, test mode and VDDA/2):
 
     make conv
 
-Pass the tests (what CI runs: the Python tests, the controller's self-check, the buffer's
-layout and its rule check, then `signoff run` of signoff/etal_buf.toml and signoff/etal.toml):
+Pass the tests (what CI runs: the Python tests, the controller's self-check, the buffer's layout
+and its rule check, then `signoff run` of signoff/etal_buf.toml and signoff/etal.toml):
 
     make test
 
 Other targets are `make` (every build: controller for d_cosim, its benches, the gate netlist,
-the routed controller, the buffer's GDS and extraction), `make layout`, `make extract`,
-`make flow`, `make model`, `make crossings` (the short benches at the crossings of the
-corners, outside CI) and `make signoff`.
+the routed controller, the buffer's GDS and extraction), `make layout`, `make extract`, `make
+flow`, `make model`, `make crossings` (the short benches at the crossings of the corners,
+outside CI) and `make signoff`.
 
 ## 5. CI time
 
@@ -119,11 +122,14 @@ with exit code 0 and SIGNOFF OPEN. On a machine of 2 cores that is about 95 minu
 time, within CI's 120. The sign-off run of signoff/etal.toml took about 183 of those
 core-minutes; the installs, Python tests, builds and the buffer's own sign-off took the rest.
 
-The table below splits the channel's sign-off by bench. signoff does not time each run's CPU,
-so each bench's share is the summed wall time of its ngspice runs (deck written to log
-closed, from the run folders' file times) over the sum for all benches, applied to the 181
-core-minutes left after the flow and the Icarus runs, which took about 1.5. Ramp runs that two benches of one run need alike run once
-(benches/conv.shared_run).
+A repeat on commit 37be1e0 (documents only) gave rc 0, the same values.csv, 183.9
+core-minutes and 28 min 49 s, and ended the same way.
+
+The table below splits the channel's sign-off by bench. signoff does not time each run's CPU, so
+each bench's share is the summed wall time of its ngspice runs (deck written to log closed, from
+the run folders' file times) over the sum for all benches, applied to the 181 core-minutes left
+after the flow and the Icarus runs, which took about 1.5. Ramp runs that two benches of one run
+need alike run once (benches/conv.shared_run).
 
 | bench | runs | core-minutes (share) | what a run is |
 |---|---|---|---|

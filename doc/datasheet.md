@@ -12,16 +12,17 @@ continuous-time comparator, and the controller counts clocks until they cross. A
 switches the buffer input to an on-chip divider at VDDA/2, so a production tester checks the
 channel from digital pins alone.
 
-Every figure in this datasheet comes from the whole CI run of 2026-12-25 19:10 (`.ci/run` in a fresh clone of commit ed355e7, with an empty HOME), unless it names another
-run. In that run the buffer was simulated from its drawn layout (extracted, capacitance only),
-the other analog blocks from their schematics with junction areas and estimated wire loads,
-the controller as RTL through d_cosim, and the system linearity on the real-number model.
+Every figure in this datasheet comes from the whole CI run of 2026-12-25 19:10 (`.ci/run` in a
+fresh clone of commit ed355e7, with an empty HOME), unless it names another run. In that run the
+buffer was simulated from its drawn layout (extracted, capacitance only), the other analog
+blocks from their schematics with junction areas and estimated wire loads, the controller as RTL
+through d_cosim, and the system linearity on the real-number model.
 
 ## 2. Ports
 
-The analog top ip/etal_adc.spice and the controller rtl/etal_ctrl.sv have the ports below.
-The controller's outputs smp, rrst, tst_o and trim_o drive the analog top's smp, rrst, tst and
-trim inputs, and the analog top's cmp drives the controller's cmp.
+The analog top ip/etal_adc.spice and the controller rtl/etal_ctrl.sv have the ports below. The
+controller's outputs smp, rrst, tst_o and trim_o drive the analog top's smp, rrst, tst and trim
+inputs, and the analog top's cmp drives the controller's cmp.
 
 | port | block | direction | level | function |
 |---|---|---|---|---|
@@ -39,10 +40,9 @@ trim inputs, and the analog top's cmp drives the controller's cmp.
 
 ## 3. Operating conditions
 
-The channel is specified over the conditions below. The three corners that every figure is
-given at are typ (tt, 3.3 V, 27 C, typical passives), slow (ss, 3.0 V, 0 C, rppd and cap_cmim
-at wcs) and fast (ff, 3.6 V, 85 C, rppd and cap_cmim at bcs), with VDDD at 1.2, 1.08 and
-1.32 V.
+The channel is specified over the conditions below. The three corners that every figure is given
+at are typ (tt, 3.3 V, 27 C, typical passives), slow (ss, 3.0 V, 0 C, rppd and cap_cmim at wcs)
+and fast (ff, 3.6 V, 85 C, rppd and cap_cmim at bcs), with VDDD at 1.2, 1.08 and 1.32 V.
 
 | quantity | min | typ | max | unit |
 |---|---|---|---|---|
@@ -55,9 +55,9 @@ at wcs) and fast (ff, 3.6 V, 85 C, rppd and cap_cmim at bcs), with VDDD at 1.2, 
 
 ## 4. Frame timing
 
-A conversion is a frame of 1280 clocks (100 us). Clock k is the clock period in which the
-frame counter holds k. The controller's outputs change on the rising edge that begins a clock,
-as the table gives.
+A conversion is a frame of 1280 clocks (100 us). Clock k is the clock period in which the frame
+counter holds k. The controller's outputs change on the rising edge that begins a clock, as the
+table gives.
 
 | clocks | smp | rrst | counter | what happens |
 |---|---|---|---|---|
@@ -76,14 +76,13 @@ edges, and the third rising edge starts clock 0 of the first frame.
 ## 5. Trim procedure
 
 The ramp current is I_R = ib (71 + 2k) / (150 - 3k) for trim code k from 0 to 15, in steps of
-4.8 to 4.9 %, 2.03:1 over the range. The trim must be searched once a chip: pick the lowest
-code whose ramp reaches 2.6 V within 1040 clocks of its release (20 clocks of lead and 1024
-counts, less about 4 clocks of fixed delay). Then the top of the range is kept, and the gain
-lies between 0 and one step (+4.9 %) above nominal. The benches search the trim on the ramp
-alone. From the pins, the nearest equivalent is the lowest code at which an input of 2.6 V
-reads below 1023; that procedure was not run here. Trim and tst written at any time take
-effect at the next frame start. The codes that the search picked in the CI run of 19:10 are
-given below.
+4.8 to 4.9 %, 2.03:1 over the range. The trim must be searched once a chip: pick the lowest code
+whose ramp reaches 2.6 V within 1040 clocks of its release (20 clocks of lead and 1024 counts,
+less about 4 clocks of fixed delay). Then the top of the range is kept, and the gain lies
+between 0 and one step (+4.9 %) above nominal. The benches search the trim on the ramp alone.
+From the pins, the nearest equivalent is the lowest code at which an input of 2.6 V reads below
+1023; that procedure was not run here. Trim and tst written at any time take effect at the next
+frame start. The codes that the search picked in the CI run of 19:10 are given below.
 
 | corner | typ | slow | fast |
 |---|---|---|---|
@@ -93,17 +92,17 @@ given below.
 
 ## 6. Test mode
 
-With tst high at a frame start, the frame converts the midpoint of an on-chip divider of two
-110 kOhm rppd resistors across VDDA instead of vin, and draws 15 uA more from VDDA. Both arms
-of the divider have the same switch, so the midpoint stays at VDDA/2. A tester compares the
-test-mode code with the code that an external input at VDDA/2 gives. The test_mode figure of
-section 8 is that difference.
+With tst high at a frame start, the frame converts the midpoint of an on-chip divider of two 110
+kOhm rppd resistors across VDDA instead of vin, and draws 15 uA more from VDDA. Both arms of the
+divider have the same switch, so the midpoint stays at VDDA/2. A tester compares the test-mode
+code with the code that an external input at VDDA/2 gives. The test_mode figure of section 8 is
+that difference.
 
 ## 7. Power-up and supply dips
 
-The controller runs from VDDD and cannot see VDDA. The first frame after reset raises no eoc,
-so a VDDA that comes up late is covered as long as the bias has settled before the second
-frame starts. The following rules apply:
+The controller runs from VDDD and cannot see VDDA. The first frame after reset raises no eoc, so
+a VDDA that comes up late is covered as long as the bias has settled before the second frame
+starts. The following rules apply:
 
 1. VDDA must have been within 3.0 to 3.6 V for 20 us when the second frame after the release
    of rst_n starts. The bias settles within 10.9 us of VDDA passing 90 % (startup row). The
@@ -117,8 +116,8 @@ frame starts. The following rules apply:
 
 Table 8.1 gives every figure of the channel at the three corners, with its limit, its view and
 the bench that made it. Rows marked (project) are this design's own rows, from its design
-review. Where a row runs mismatch samples, the spread of the samples at typ is given. Figures
-in bold miss their limit and stand in signoff/pending with their recorded attempts.
+review. Where a row runs mismatch samples, the spread of the samples at typ is given. Figures in
+bold miss their limit and stand in signoff/pending with their recorded attempts.
 
 Table 8.1. Channel characteristics (the CI run of 19:10).
 
@@ -170,17 +169,17 @@ Table 8.2. Controller (the CI run of 19:10).
 | worst setup slack (an output at slow) / recovery and removal of the synchronised reset | 61.38 / 76.24 and 0.200 ns | >= 0 ns | routed | flow |
 
 The controller is placed and routed by the stock OpenROAD flow on ihp-sg13g2 (flow/config.mk,
-flow/run_flow.py, one thread). The routed block holds 204 cells, 45 of them flip-flops, in
-3,937 um2 of cell area on a core of 10,048 um2 (39.2 % utilisation). The detailed router
-leaves no DRC error or antenna violation, and the flow's KLayout deck reports only its 15 chip
-density rules, which the filled chip must meet rather than the block (doc/failures/821). The
-slack comes from OpenSTA on the routed netlist and its parasitics, at the kit's slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty one at a time, with the one parasitic
-extraction of the flow. The flow's `make lvs` fails as installed and was not run.
+flow/run_flow.py, one thread). The routed block holds 204 cells, 45 of them flip-flops, in 3,937
+um2 of cell area on a core of 10,048 um2 (39.2 % utilisation). The detailed router leaves no DRC
+error or antenna violation, and the flow's KLayout deck reports only its 15 chip density rules,
+which the filled chip must meet rather than the block (doc/failures/821). The slack comes from
+OpenSTA on the routed netlist and its parasitics, at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty one at a time, with the one parasitic extraction of the flow. The flow's
+`make lvs` fails as installed and was not run.
 
 The drawn buffer alone (signoff/etal_buf.toml, same run) is clean in DRC, matches in LVS and
-meets its gm ratio extracted at the three corners. The buffer and the other blocks were also
-run once at the crossings of the corners, outside CI (doc/crossings.md).
+meets its gm ratio extracted at the three corners. The buffer and the other blocks were also run
+once at the crossings of the corners, outside CI (doc/crossings.md).
 
 ## 9. Curves
 
@@ -204,9 +203,9 @@ left in its run folders. Each caption names the run and the view.
 ## 10. Layout
 
 The buffer is drawn by layout/etal_buf.tcl from the kit's device generators in Magic and
-measures 170.7 x 365.0 um. Each input pair is common-centroid with dummies at both ends, and
-the 1:3 mirrors and the current switches' replica stacks are interdigitated from one unit.
-The plot is made by doc/plots/etal_buf_layout.py from build/layout/etal_buf.gds.
+measures 170.7 x 365.0 um. Each input pair is common-centroid with dummies at both ends, and the
+1:3 mirrors and the current switches' replica stacks are interdigitated from one unit. The plot
+is made by doc/plots/etal_buf_layout.py from build/layout/etal_buf.gds.
 
 ![etal_buf layout](plots/etal_buf_layout.png)
 
