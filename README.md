@@ -122,7 +122,7 @@ with exit code 0 and SIGNOFF OPEN. On a machine of 2 cores that is about 95 minu
 time, within CI's 120. The sign-off run of signoff/etal.toml took about 183 of those
 core-minutes; the installs, Python tests, builds and the buffer's own sign-off took the rest.
 
-A repeat on commit 37be1e0 (documents only) gave rc 0, the same values.csv, 183.9
+A repeat on commit 37be1e0 (documents and the plot script) gave rc 0, the same values.csv, 183.9
 core-minutes and 28 min 49 s, and ended the same way.
 
 The table below splits the channel's sign-off by bench. signoff does not time each run's CPU, so
