@@ -1,8 +1,6 @@
-# Synthesis of etal_ctrl onto sg13g2_stdcell for the transistor-level power frame.
-#   make -C flow netlist  ->  build/flow/etal_ctrl.v, build/flow/etal_ctrl_gates.spice
-# (benches/power.py runs the same two steps into its own run folder.)
-# Stock OpenROAD flow of etal_ctrl, routed and judged (signoff's flow bench runs the same):
-#   make -C flow flow     ->  build/flow/run (the flow's work folder, logs and OpenSTA reports)
+#-------------------------------------------------------------------------------
+# Makefile   controller synthesis and its stock OpenROAD flow
+#-------------------------------------------------------------------------------
 ROOT  := $(abspath ..)
 OUT   := $(ROOT)/build/flow
 CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
