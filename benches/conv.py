@@ -164,6 +164,17 @@ def trim_find(folder: str, header: str) -> tuple[int, dict[int, float]]:
     return trim_walk(folder, header, min(max(start, 0), 15), seen)
 
 
+
+def trim_required(folder: str, header: str) -> tuple[int, dict[int, float]]:
+    """trim_find, each ramp run printed as a comment; a bench that needs a code whose ramp
+    reaches V_TOP in time fails (BenchError) when none does."""
+    trim, seen = trim_find(folder, header)
+    for k in sorted(seen):
+        print(f"# trim {k}: release to {V_TOP} V in {seen[k]:.1f} clocks")
+    if seen[trim] > TRIM_LIMIT_CLOCKS:
+        raise BenchError(f"no trim code reaches {V_TOP} V in time")
+    return trim, seen
+
 # ---- frames -----------------------------------------------------------------------------------
 
 def frame_deck(header: str, ctrl_lib: str, trim: int, vin: str, tst: int, label: str,

@@ -303,11 +303,7 @@ def noise_estimate(folder: str, header: str, trim: int, clocks_top: float) -> tu
     deck = deck.replace("foreach k 0 1 2", "foreach k 1")       # level 1 is 0.1 + 1.2 V
     run_ngspice(folder, "noise.sp", deck)
     temp = float(env("SIGNOFF_TEMP"))
-    rp = noise.read_spectrum(os.path.join(folder, "rppd.txt"), 3)
-    ratio = noise.rppd_noise_ratio(rp[:, 1], rp[:, 2], temp)
-    if not 0.8 <= ratio <= 1.25:
-        raise BenchError(f"rppd makes {ratio:.3g} of its 4kTR in .noise: its noise can't be"
-                         " trusted")
+    noise.trusted_rppd_ratio(folder, temp)
     c_hold, c_ramp = noise.read_caps(os.path.join(folder, "caps.txt"))
     window = noise.count_window_s(clocks_top, V_AGREE, conv.V_TOP)
     lines = noise.level_lines(folder, 1, c_hold, c_ramp, temp, window, 1.0)
@@ -368,11 +364,7 @@ def main() -> int:
     header = header_text()
     build_model()
 
-    trim, seen = conv.trim_find(os.path.join(folder, "trim"), header)
-    for k in sorted(seen):
-        print(f"# trim {k}: release to {conv.V_TOP} V in {seen[k]:.1f} clocks")
-    if seen[trim] > conv.TRIM_LIMIT_CLOCKS:
-        raise BenchError(f"no trim code reaches {conv.V_TOP} V in time")
+    trim, seen = conv.trim_required(os.path.join(folder, "trim"), header)
     slope = conv.V_TOP / (seen[trim] * T_CLK)
     print(f"trim_code = {trim}")
 

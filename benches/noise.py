@@ -38,11 +38,7 @@ def main() -> int:
     env("SIGNOFF_TEMP")
     header = header_text()
 
-    trim, seen = conv.trim_find(os.path.join(folder, "trim"), header)
-    for k in sorted(seen):
-        print(f"# trim {k}: release to {conv.V_TOP} V in {seen[k]:.1f} clocks")
-    if seen[trim] > conv.TRIM_LIMIT_CLOCKS:
-        raise BenchError("no trim code reaches 2.6 V in time")
+    trim, seen = conv.trim_required(os.path.join(folder, "trim"), header)
     window = noise.count_window_s(seen[trim], V_TOP_LEVEL, conv.V_TOP)
     print(f"trim_code = {trim}")
     print(f"window_us = {window * 1e6:.3f}")

@@ -275,6 +275,16 @@ def rppd_noise_ratio(z: Sequence[float], s_v: Sequence[float], temp_c: float) ->
     return float(np.median(s / (4 * K_BOLTZMANN * t * z)))
 
 
+def trusted_rppd_ratio(run_dir: str, temp_c: float) -> float:
+    """rppd_noise_ratio of the lone rppd in run_dir/rppd.txt (f, |Z|, S_v); a ratio outside
+    0.8 to 1.25 means that rppd's noise in .noise can't be trusted (ValueError)."""
+    rp = read_spectrum(os.path.join(run_dir, "rppd.txt"), 3)
+    ratio = rppd_noise_ratio(rp[:, 1], rp[:, 2], temp_c)
+    if not 0.8 <= ratio <= 1.25:
+        raise ValueError(f"rppd makes {ratio:.3g} of its 4kTR in .noise: its noise can't be trusted")
+    return ratio
+
+
 def worst_level(per_level: dict[float, Sequence[tuple[str, float]]]) -> tuple[float, float]:
     """(level, vn_uv) of the level whose RSS of lines is largest; each level's lines must
     count every source once (noise_sum_uv)."""
@@ -324,10 +334,7 @@ def main(argv: list[str]) -> int:
             raise ValueError("no temperature: SIGNOFF_TEMP is not set and --temp not given")
         temp = float(os.environ["SIGNOFF_TEMP"])
     levels = [float(x) for x in a.levels.split(",")]
-    rp = read_spectrum(os.path.join(run_dir, "rppd.txt"), 3)
-    ratio = rppd_noise_ratio(rp[:, 1], rp[:, 2], temp)
-    if not 0.8 <= ratio <= 1.25:
-        raise ValueError(f"rppd makes {ratio:.3g} of its 4kTR in .noise: its noise can't be trusted")
+    ratio = trusted_rppd_ratio(run_dir, temp)
     c_hold, c_ramp = read_caps(os.path.join(run_dir, "caps.txt"))
     per_level = {}
     for k, lv in enumerate(levels):
