@@ -75,23 +75,25 @@ XCR4  cr   vssa cap_cmim w=57.7u l=57.7u
 * inside the 1.5 us between frames
 XMR   cr   rrst_h vssa vssa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 
-* break-before-make order (DR-5): balance while rrst_h and its delayed copy rd2 are both high,
-* ramp while both are low; two starved inverters give some 50 ns between the edges
-Xdl1  vdda vssa rrst_h rd1 etal_ramp_slowinv
-Xdl2  vdda vssa rd1 rd2 etal_ramp_slowinv
+* break-before-make order (DR-5) behind the comparator's auto-zero: on the falling edge of
+* rrst_h the comparator's S1 opens at once and its S2 after two long inverters (140 to 195 ns,
+* the same cells); the balance switch opens after three (about 100 ns after S2), the ramp
+* switch after a fourth, short one. On the rising edge the ramp switch opens at once and the
+* balance switch closes three long delays later
+Xdl1  vdda vssa rrst_h rd1 etal_ramp_longinv
+Xdl2  vdda vssa rd1 rd2 etal_ramp_longinv
+Xdl3  vdda vssa rd2 rd3 etal_ramp_longinv
+Xdl4  vdda vssa rd3 rd4 etal_ramp_slowinv
 
-* bal_on = rrst_h AND rd2
-XNA1  nbal_b rrst_h na1  vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XNA2  na1    rd2    vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XPA1  nbal_b rrst_h vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XPA2  nbal_b rd2    vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-Xinvb vdda vssa nbal_b bal_on etal_ramp_inv
+* bal_on = NOT rd3
+Xinvb vdda vssa rd3 bal_on etal_ramp_inv
+Xinvn vdda vssa bal_on nbal_b etal_ramp_inv
 
-* ramp_on = NOT rrst_h AND NOT rd2
+* ramp_on = NOT rrst_h AND NOT rd4
 XNO1  ramp_on rrst_h vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XNO2  ramp_on rd2    vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XNO2  ramp_on rd4    vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XPO1  no1     rrst_h vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-XPO2  ramp_on rd2    no1  vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XPO2  ramp_on rd4    no1  vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 Xinvr vdda vssa ramp_on ramp_onb etal_ramp_inv
 
 * balance switch: the balanced comparator rings on its own kickback when its ramp input sees
@@ -117,9 +119,16 @@ XN y a vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7
 XP y a vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 .ends etal_ramp_inv
 
-* starved hv inverter: L = 8 um on a 50 fF MIM, about 25 ns an edge
+* starved hv inverter: L = 8 um on a 50 fF MIM, 10 to 14 ns falling into a fast gate
 .subckt etal_ramp_slowinv vdda vssa a y
 XN y a vssa vssa sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XP y a vdda vdda sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XC y vssa cap_cmim w=5.8u l=5.8u
 .ends etal_ramp_slowinv
+
+* long starved hv inverter, as etal_cmp_longinv: L = 8 um on a 0.4 pF MIM
+.subckt etal_ramp_longinv vdda vssa a y
+XN y a vssa vssa sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XP y a vdda vdda sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XC y vssa cap_cmim w=16.4u l=16.4u
+.ends etal_ramp_longinv
