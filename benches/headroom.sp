@@ -23,16 +23,19 @@ Xbias2 vdda 0 ibb ibc2 ibr2 etal_bias
 .nodeset v(xbias2.na)=1.2 v(xbias2.nb)=2.1 v(xbias2.nc)={vdd-1.0}
 Xbuf vdda 0 inp bout bout ibb etal_buf
 Xsmp vdda 0 bout vh vdda 0 etal_smp
+* next stages as while rrst is high: ramp in reset, comparator zeroing
 Xramp2 vdda 0 vr2 bout vdda 0 0 vdda vdda vdda ibr2 etal_ramp
-Xcmp2 vdda 0 vr2 0 cout2 ibc2 etal_cmp
+Xcmp2 vdda 0 vr2 0 cout2 ibc2 vdda 0 etal_cmp
 Ccl2 cout2 0 10f
-* 3. comparator
+* 3. comparator: zeroed at the level until 1 us, the ramp from 150 mV below from 1.31 us
 Vlev levs 0 {lev}
 Rh levs inn 10k
 Ch inn 0 4p
-Vr ramps 0 pwl(0 {lev-0.15} 10u {lev-0.15+0.319})
+Vaz azh 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+Vazb azhb 0 pwl(0 0 1u 0 1.005u {vdd})
+Vr ramps 0 pwl(0 {lev} 1.3u {lev} 1.31u {lev-0.15} 11.31u {lev-0.15+0.319})
 Rr ramps cinp 1k
-Xcmp vdda 0 cinp inn cout ibc etal_cmp
+Xcmp vdda 0 cinp inn cout ibc azh azhb etal_cmp
 Ccl cout 0 10f
 .option method=gear reltol=1e-4
 .control
@@ -60,16 +63,16 @@ echo "buf_err_change_lsb = $&buf_err_change_lsb"
 * 3. comparator delay at 2.5 and 2.73 V
 alterparam lev = 2.5
 reset
-tran 1n 5.2u 0 5n
-meas tran c25 when v(cout)=1.5 rise=1
-let d25 = (c25 - 0.15/31.9e3)*1e9
+tran 1n 6.2u 0 5n
+meas tran c25 when v(cout)=1.5 rise=1 from=1.4u
+let d25 = (c25 - 1.31e-6 - 0.15/31.9e3)*1e9
 echo "cmp_delay_2v5_ns = $&d25"
 set d25s = "$&d25"
 alterparam lev = 2.73
 reset
-tran 1n 5.2u 0 5n
-meas tran c273 when v(cout)=1.5 rise=1
-let d273 = (c273 - 0.15/31.9e3)*1e9
+tran 1n 6.2u 0 5n
+meas tran c273 when v(cout)=1.5 rise=1 from=1.4u
+let d273 = (c273 - 1.31e-6 - 0.15/31.9e3)*1e9
 let dchg = abs(d273 - $d25s)
 echo "cmp_delay_2v73_ns = $&d273"
 echo "cmp_delay_change_ns = $&dchg"

@@ -30,7 +30,7 @@ Xtmux_a vdda_a 0 vin_a bin_a 0 vdda_a etal_tmux
 Xbuf_a vdda_a 0 bin_a bout_a bout_a ibb_a etal_buf
 Xsmp_a vdda_a 0 bout_a vhold_a vdda_a 0 etal_smp
 Xramp_a vdda_a 0 vramp_a bout_a vdda_a 0 ta3 ta2 ta1 ta0 ibr_a etal_ramp
-Xcmp_a vdda_a 0 vramp_a vhold_a cmph_a ibc_a etal_cmp
+Xcmp_a vdda_a 0 vramp_a vhold_a cmph_a ibc_a vdda_a 0 etal_cmp
 Xlsd_a vdda_a vddd 0 cmph_a cmp_a etal_lsd
 .nodeset v(bout_a)={lev} v(vhold_a)={lev} v(bin_a)={lev}
 
@@ -38,7 +38,7 @@ Xlsd_a vdda_a vddd 0 cmph_a cmp_a etal_lsd
 Vinp inp_b 0 dc {lev} ac 1
 Vinn inn_b 0 dc {lev}
 Xbias_b vdda_b 0 ibb_b ibc_b ibr_b etal_bias
-Xcmp_b vdda_b 0 inp_b inn_b cout_b ibc_b etal_cmp
+Xcmp_b vdda_b 0 inp_b inn_b cout_b ibc_b 0 vdda_b etal_cmp
 Xlsd_b vdda_b vddd 0 cout_b cmpl_b etal_lsd
 Xbuf_b vdda_b 0 inn_b bout_b bout_b ibb_b etal_buf
 Xramp_b vdda_b 0 vr_b bout_b vdda_b 0 tb3 tb2 tb1 tb0 ibr_b etal_ramp
@@ -50,7 +50,7 @@ Hi ni_c 0 Vam 1
 Xbias_c vdda_b 0 ibb_c ibc_c ibr_c etal_bias
 Xramp_c vdda_b 0 out_c bout_c 0 vdda_b tb3 tb2 tb1 tb0 ibr_c etal_ramp
 Xbuf_c vdda_b 0 lvl_c bout_c bout_c ibb_c etal_buf
-Xcmp_c vdda_b 0 lvl_c lvl_c cout_c ibc_c etal_cmp
+Xcmp_c vdda_b 0 lvl_c lvl_c cout_c ibc_c 0 vdda_b etal_cmp
 
 * ---- D: hold-node and ramp-node capacitance
 Vld lvl_d 0 dc {lev}

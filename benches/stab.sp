@@ -17,7 +17,7 @@ Xsmp vdda 0 out vh smp_h smp_hb etal_smp
 Vhs hsrc 0 {vcmp}
 Rhold vh hsrc 1meg
 Xramp vdda 0 vramp out vdda 0 0 vdda vdda vdda ib_ramp etal_ramp
-Xcmp vdda 0 vramp 0 cout ib_cmp etal_cmp
+Xcmp vdda 0 vramp 0 cout ib_cmp vdda 0 etal_cmp
 Ccl cout 0 10f
 .nodeset v(out)={vcmp} v(inn)={vcmp} v(vh)={vcmp} v(vramp)={vcmp}
 .option method=gear reltol=1e-4

@@ -24,11 +24,12 @@ Xbias vdda 0 ib_b0 ib_c0 ib_r0 etal_bias
 Vmb ib_b ib_b0 0
 Vmc ib_c ib_c0 0
 Vmr ib_r ib_r0 0
-* loads: the blocks as in the channel (buffer in unity gain at 40 % of VDDA, comparator
-* balanced there, ramp held in reset by its level shifter, as in etal_adc, trim bits low)
+* loads: the blocks as in the channel (buffer in unity gain at 40 % of VDDA, ramp held in
+* reset by its level shifter and the comparator zeroing there on the same rrst_h, as in
+* etal_adc, trim bits low)
 Ecm cm 0 vdda 0 0.4
 Xbuf vdda 0 cm bout bout ib_b etal_buf
-Xcmp vdda 0 cm cm cout ib_c etal_cmp
+Xcmp vdda 0 cm cm cout ib_c rrst_h rrst_hb etal_cmp
 Xlu_r vdda vddd 0 vddd rrst_h rrst_hb etal_lsu
 Xramp vdda 0 vramp bout rrst_h rrst_hb 0 0 0 0 ib_r etal_ramp
 Cload bout 0 4p
