@@ -112,7 +112,9 @@ def effective_ramp(path: str, t_rel: float, c_ramp: float) -> np.ndarray:
 T_TRACK = 6e-6               # tracking after a level step: the buffer settles 0.1 V to 10 uV
 BELOW = 0.1                  # the ramp source restarts this far under the level at the release
 EDGE = 3e-9                  # the controller's bridge edges (channel.controller)
-T_LEAD = 20e-9               # the ramp source's fall at the release
+T_AZ = 0.3e-6                # the ramp source holds still after the release while the
+                             # comparator's S2 opens (140 to 195 ns), as the balance switch does
+T_LEAD = T_AZ + 20e-9        # then falls in 20 ns
 
 
 def segment_times(slope: float) -> dict:
@@ -134,7 +136,7 @@ def blocks_deck(header: str, levels: list[float], slope: float, table_name: str)
     seg = segment_times(slope)
     n = len(levels)
     t_stop = n * seg["length"]
-    lev_pts, smp_pts, rel_pts, ramp_pts, fine, meas = [], [], [], [], [], []
+    lev_pts, smp_pts, rel_pts, ramp_pts, bal_pts, fine, meas = [], [], [], [], [], [], []
     for k, v in enumerate(levels):
         s0 = k * seg["length"]
         hold, release, ramp, cross = (s0 + seg[x] for x in ("hold", "release", "ramp", "cross"))
@@ -144,13 +146,18 @@ def blocks_deck(header: str, levels: list[float], slope: float, table_name: str)
         smp_pts += [(s0 + EDGE, "vddd"), (hold, "vddd"), (hold + EDGE, "0"), (end, "0")]
         rel_pts += [(s0 + EDGE, "vddd"), (release, "vddd"), (release + EDGE, "0"), (end, "0")]
         top = end - 0.2e-6
-        ramp_pts += [(release, 0.0), (ramp, -BELOW), (top, -BELOW + slope * (top - ramp)),
-                     (end, 0.0)]
+        ramp_pts += [(release, 0.0), (release + T_AZ, 0.0), (ramp, -BELOW),
+                     (top, -BELOW + slope * (top - ramp)), (end, 0.0)]
+        # the ramp input sits on bout, as behind the balance switch, until the ramp starts
+        bal_pts += [(s0 + EDGE, 1.0), (release + T_AZ, 1.0), (ramp, 0.0), (end, 0.0)]
         # 5 ns steps from 40 ns before the nominal crossing to 160 ns after it, 50 ns elsewhere
         fine += [cross - 40e-9 + j * 5e-9 for j in range(41)]
         # times are printed from the release edge, so that six digits keep 10 ps
         after = f"from={release + 0.1e-6:.9g} to={top:.9g}"
-        meas += [f"meas tran held{k} find v(vhold) at={release - 1e-9:.9g}",
+        # what the channel converts: bout where the comparator's S2 opens
+        meas += [f"meas tran tsz{k} when v(xcmp.azd)=vha fall=1 from={release:.9g}"
+                 f" to={release + T_AZ:.9g}",
+                 f"meas tran held{k} find v(bout) at=$&tsz{k}",
                  f"meas tran tout{k} when v(cmph)=vha rise=1 {after}",
                  f"meas tran tdec{k} when v(cmp)=vhd rise=1 {after}",
                  f"meas tran trr{k} when v(rrst)=vhd fall=1 from={release - 1e-9:.9g}"
@@ -166,6 +173,7 @@ def blocks_deck(header: str, levels: list[float], slope: float, table_name: str)
     rel_pwl = " ".join(f"{t:.9g} {{{x}}}" if x != "0" else f"{t:.9g} 0" for t, x in rel_pts)
     lev_pwl = " ".join(f"{t:.9g} {x:.9g}" for t, x in lev_pts)
     ramp_pwl = " ".join(f"{t:.9g} {x:.9g}" for t, x in ramp_pts)
+    bal_pwl = " ".join(f"{t:.9g} {x:g}" for t, x in bal_pts)
     meas_text = "\n".join(meas)
     return f"""etal model: offset, delay and fixed delays at {n} levels
 {header}
@@ -193,21 +201,24 @@ Vrel prel 0 pwl(0 {{vddd}} {rel_pwl})
 Xbrel rrst prel vddd 0 sg13g2_buf_1
 Xlrel vdda vddd 0 rrst rrst_h rrst_hb etal_lsu
 
-* comparator: ramp input from a bench source on the level through 1 kOhm, held node on inn
-Vr ramp lvl pwl(0 0 {ramp_pwl})
+* comparator, zeroing while rrst is high: ramp input through 1 kOhm on bout until the ramp
+* starts, then a bench ramp about the level; held node on inn
+Vr rpw 0 pwl(0 0 {ramp_pwl})
+Vbal bal 0 pwl(0 1 {bal_pwl})
+Bramp ramp 0 V = v(lvl) + v(rpw) + (v(bout) - v(lvl)) * v(bal)
 Rr ramp cinp 1k
-Xcmp vdda 0 cinp vhold cmph ibc etal_cmp
+Xcmp vdda 0 cinp vhold cmph ibc rrst_h rrst_hb etal_cmp
 Xlsd vdda vddd 0 cmph cmp etal_lsd
 {CMP_LOAD}
 {breakpoint_source("bfine", fine)}
 .nodeset v(bout)={levels[0]:g} v(vhold)={levels[0]:g} v(bin)={levels[0]:g}
-.save v(vdda) v(vddd) v(vhold) v(cmph) v(cmp) v(rrst)
+.save v(vdda) v(vddd) v(vhold) v(bout) v(cmph) v(cmp) v(rrst) v(xcmp.azd)
 .control
 set num_threads=1
 tran 1n {t_stop:.9g} 0 50n
 let vhd = v(vddd)[0] / 2
 let vha = v(vdda)[0] / 2
-echo "# level_v held_minus_level_v t_out_s t_dec_s t_rrst_s (from the release edge)" > {table_name}
+echo "# level_v converted_minus_level_v t_out_s t_dec_s t_rrst_s (from the release edge)" > {table_name}
 {meas_text}
 .endc
 .end
@@ -215,16 +226,19 @@ echo "# level_v held_minus_level_v t_out_s t_dec_s t_rrst_s (from the release ed
 
 
 def trip_deck(header: str, levels: list[float], table_name: str) -> str:
-    """The comparator's DC trip against its held input at each level (one nested sweep, the
-    ramp input about the level inner), and the test-mode divider at the buffer input (pin at
-    0.2 V). levels must step evenly."""
+    """The comparator's trip against its held input at each level after its auto-zero (zeroed
+    until 1 us, then the ramp input 0.4 mV below the held one, rising 0.2 mV/us; the rows from
+    1.4 us, as a sweep of the input difference), and the test-mode divider at the buffer
+    input (pin at 0.2 V). levels must step evenly."""
     step = (levels[-1] - levels[0]) / (len(levels) - 1)
     if any(abs(v - (levels[0] + k * step)) > 1e-9 for k, v in enumerate(levels)):
         raise BenchError("the trip deck's levels must step evenly")
+    level_list = " ".join(f"{v:g}" for v in levels)
     return f"""etal model: comparator trip at {len(levels)} levels, test divider
 {header}
 .include {env("SIGNOFF_NETLIST")}
 .include {stdcells()}
+.param lev = {levels[0]:g}
 Vdd vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
 
@@ -233,10 +247,12 @@ Xbias vdda 0 ibb ibc ibr etal_bias
 XMLb ibb ibb vdda vdda sg13_hv_pmos w=80u l=2u ng=2 as=27.2p ad=27.2p ps=161.36u pd=161.36u
 XMLr ibr ibr vdda vdda sg13_hv_pmos w=86u l=4u ng=43 as=14.6p ad=14.6p ps=130u pd=130u
 
-* comparator: held input at the level, ramp input about it
-Vlev inn 0 {levels[0]:g}
-Vr inp inn 0
-Xcmp vdda 0 inp inn cmph ibc etal_cmp
+* comparator: held input at the level, zeroed until 1 us, then the ramp input about it
+Vlev inn 0 {{lev}}
+Vaz azh 0 pwl(0 {{vdd}} 1u {{vdd}} 1.005u 0)
+Vazb azhb 0 pwl(0 0 1u 0 1.005u {{vdd}})
+Vr inp inn pwl(0 0 1.3u 0 1.31u -0.4m 5.31u 0.4m)
+Xcmp vdda 0 inp inn cmph ibc azh azhb etal_cmp
 Xlsd vdda vddd 0 cmph cmp etal_lsd
 {CMP_LOAD}
 
@@ -245,11 +261,32 @@ Vint srct 0 0.2
 Rst srct vint 1k
 Xtmt vdda 0 vint bint vdda 0 etal_tmux
 
+.save v(inp) v(inn) v(vdda) v(cmph) v(bint)
 .control
 set num_threads=1
 set wr_singlescale
-dc vr -2m 2m 20u vlev {levels[0]:g} {levels[-1] + step / 2:g} {step:g}
-wrdata {table_name} v(vdda) v(cmph) v(bint)
+set appendwrite
+foreach lv {level_list}
+  alterparam lev = $lv
+  reset
+  tran 2n 5.4u 0 5n
+  linearize v(inp) v(inn) v(vdda) v(cmph) v(bint)
+  let n = length(time)
+  let lo = 700
+  let hi = n - 1
+  let dvs = v(inp)[$&lo,$&hi] - v(inn)[$&lo,$&hi]
+  let vds = v(vdda)[$&lo,$&hi]
+  let cms = v(cmph)[$&lo,$&hi]
+  let bis = v(bint)[$&lo,$&hi]
+  set lin = $curplot
+  setplot new
+  let dv = {{$lin}}.dvs
+  let vd = {{$lin}}.vds
+  let cm = {{$lin}}.cms
+  let bi = {{$lin}}.bis
+  setscale dv
+  wrdata {table_name} vd cm bi
+end
 .endc
 .end
 """
