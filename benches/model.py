@@ -113,7 +113,7 @@ T_TRACK = 6e-6               # tracking after a level step: the buffer settles 0
 BELOW = 0.1                  # the ramp source restarts this far under the level at the release
 EDGE = 3e-9                  # the controller's bridge edges (channel.controller)
 T_AZ = 0.3e-6                # the ramp source holds still after the release while the
-                             # comparator's S2 opens (140 to 195 ns), as the balance switch does
+                             # comparator's S2 opens (140 to 200 ns), as the balance switch does
 T_LEAD = T_AZ + 20e-9        # then falls in 20 ns
 
 

@@ -4,7 +4,8 @@
 """Offset residual after the endpoint fit, from the offset bench's table.
 
 benches/offset.sp writes offset_table.txt in its run folder, one line a level:
-``level_v total_mv buffer_mv`` (buffer plus comparator offset, and the buffer's part alone).
+``level_v total_mv buffer_mv`` (the trip of the auto-zeroed comparator against the pin level,
+which holds the buffer's offset and the comparator's residue, and the buffer's part alone).
 ``python3 -m etal.offset [TABLE]`` (default $SIGNOFF_DIR/offset_table.txt) prints the residual
 at 1.3 and 1.9 V and its worst magnitude, offset_resid_lsb, and exits non-zero on a missing or
 garbled table.

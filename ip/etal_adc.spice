@@ -17,7 +17,7 @@ Xbuf vdda vssa bin bout bout ib_buf etal_buf
 Xsmp vdda vssa bout vhold smp_h smp_hb etal_smp
 Xramp vdda vssa vramp bout rrst_h rrst_hb trim_h3 trim_h2 trim_h1 trim_h0 ib_ramp etal_ramp
 * comparator: auto-zeroed while rrst is high; the channel converts bout as the
-* comparator's S2 opens, 140 to 195 ns after rrst falls
+* comparator's S2 opens, 140 to 200 ns after rrst falls
 Xcmp vdda vssa vramp vhold cmp_h ib_cmp rrst_h rrst_hb etal_cmp
 * level shifter down: 3.3 V decision to 1.2 V
 Xld_cmp vdda vddd vssa cmp_h cmp etal_lsd

@@ -50,13 +50,14 @@ XS1A a1 az_h vr2 vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.7u
 XS1B a2 az_h vr2 vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XD1A a1 az_hb a1 vssa sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XD1B a2 az_hb a2 vssa sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* vr2: 2 uA into a diode at XMN3's density, about o1's level (0.9 to 1.0 V)
+* vr2: 2 uA into a diode near XMN3's density, 0.89 V at typ, 50 to 130 mV under o1
 XMPR vr2 ib vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMNR vr2 vr2 vssa vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* gain stage: PMOS pair on a2 / a1, tail 10 uA (x slews into C_S2 at the crossing), NMOS
-* mirror; x rises when inp > inn. R_2 from x to d2 keeps x linear near the trip
-XMP7 t2 ib vdda vdda sg13_hv_pmos w=20u l=2u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
+* gain stage: PMOS pair on a2 / a1, tail 14 uA (x slews into C_S2 in series with x3 at the
+* crossing; 6 uA took 58 ns at fast), NMOS mirror; x rises when inp > inn. R_2 from x to d2
+* keeps x linear near the trip
+XMP7 t2 ib vdda vdda sg13_hv_pmos w=28u l=2u ng=1 as=8.4p ad=8.4p ps=56.6u pd=56.6u
 XMP8 d2 a2 t2 vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMP9 x a1 t2 vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMN7 d2 d2 vssa vssa sg13_hv_nmos w=3u l=1u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
@@ -68,7 +69,7 @@ XR2 d2 x vssa rppd w=0.5u l=960u b=0
 XCS2 x3 x cap_cmim w=14.1u l=14.1u
 XS2 x3 azd y vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XD2 x3 azdb x3 vssa sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* S2 opens 140 to 195 ns after S1: the stage-2 loop (x into C_S2) stores S1's step before it
+* S2 opens 140 to 200 ns after S1: the stage-2 loop (x into C_S2) stores S1's step before it
 * opens. Two long starved inverters, as etal_ramp's, whose chain opens the balance switch
 * some 100 ns later. The dummy turns on after S2 turns off (azdb follows azd)
 Xdz1 vdda vssa az_h azl1 etal_cmp_longinv

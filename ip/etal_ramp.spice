@@ -76,7 +76,7 @@ XCR4  cr   vssa cap_cmim w=57.7u l=57.7u
 XMR   cr   rrst_h vssa vssa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 
 * break-before-make order (DR-5) behind the comparator's auto-zero: on the falling edge of
-* rrst_h the comparator's S1 opens at once and its S2 after two long inverters (140 to 195 ns,
+* rrst_h the comparator's S1 opens at once and its S2 after two long inverters (140 to 200 ns,
 * the same cells); the balance switch opens after three (about 100 ns after S2), the ramp
 * switch after a fourth, short one. On the rising edge the ramp switch opens at once and the
 * balance switch closes three long delays later

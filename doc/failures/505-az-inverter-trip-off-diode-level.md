@@ -7,5 +7,5 @@ pull-down limited by XMN10, tripped near 1.1 V; stage 3 had to move 0.35 V, abou
 divided by a gain that halves where only the PMOS pair conducts. XMN11 at 10u/1u put the trip on
 the diode level but its Miller capacitance on y made the delay 58 to 70 ns at typ (limit 60).
 Fix: XMN10 removed; XMN11 2u/0.45u at the 10 uA of XMP11 trips within 20 mV of the diode level
-at every corner (trip 9 to 15 uV, delay 42 to 51 ns in cmp_edge and cmp_delay).
+at every corner (trip 9 to 14 uV in cmp_edge, delay 40 to 48 ns in cmp_delay).
 Guard: cmp_az_trip, cmp_delay.

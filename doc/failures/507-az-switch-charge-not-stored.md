@@ -9,6 +9,6 @@ sides took S1's charge unequally; x, loaded by C_S2, settles in some 50 ns, so S
 after S1 stored part of that step; a dummy that turns on before its switch turns off takes
 nothing back.
 Fix: S1 to a replica node vr2 with half-size dummies on az_hb, S2 some 150 ns after S1 (two long
-starved inverters), S2's dummy driven after S2's gate, 0.3 pF for C_S1 and C_S2: trip 9 to 15
+starved inverters), S2's dummy driven after S2's gate, 0.3 pF for C_S1 and C_S2: trip 9 to 14
 uV and within 3 uV over level at typ, slow and fast (cmp_edge).
 Guard: cmp_az_trip, offset_linearity_mismatch.
