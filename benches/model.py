@@ -294,22 +294,25 @@ def level_tables(tran_rows: np.ndarray, trip: np.ndarray, slope: float) -> dict:
 
 # ---- noise ------------------------------------------------------------------------------------
 
-def noise_estimate(folder: str, header: str, trim: int, clocks_top: float) -> tuple[float, float]:
-    """The channel noise estimate (benches/noise.sp, etal.noise) at 1.3 V alone, with the
-    count window of 1.3 V at this trim: (sigma in V, the ramp node's capacitance in F)."""
-    deck = noise_bench.noise_deck(header, env("SIGNOFF_NETLIST"), trim)
-    if deck.count("foreach k 0 1 2") != 1:
-        raise BenchError("benches/noise.sp: its level loop 'foreach k 0 1 2' is not there")
-    deck = deck.replace("foreach k 0 1 2", "foreach k 1")       # level 1 is 0.1 + 1.2 V
-    run_ngspice(folder, "noise.sp", deck)
+def noise_table(folder: str, header: str, trim: int, clocks_top: float,
+                levels: list[float]) -> tuple[np.ndarray, float]:
+    """The channel noise estimate (benches/noise.sp, etal.noise) at each model level, each with
+    its own count window at this trim, linear between the noise deck's levels: (sigma in V a
+    level, the ramp node's capacitance in F)."""
+    run_ngspice(folder, "noise.sp", noise_bench.noise_deck(header, env("SIGNOFF_NETLIST"), trim))
     temp = float(env("SIGNOFF_TEMP"))
     noise.trusted_rppd_ratio(folder, temp)
     c_hold, c_ramp = noise.read_caps(os.path.join(folder, "caps.txt"))
-    window = noise.count_window_s(clocks_top, V_AGREE, conv.V_TOP)
-    lines = noise.level_lines(folder, 1, c_hold, c_ramp, temp, window, 1.0)
-    for name, value in lines:
-        print(f"# noise at {V_AGREE} V, {name}: {value:.1f} uV")
-    return noise.noise_sum_uv(lines) * 1e-6, c_ramp
+    deck_levels = [float(x) for x in noise_bench.LEVELS.split(",")]
+
+    def sum_at(k: int, v: float) -> float:
+        window = noise.count_window_s(clocks_top, max(v, 0.01), conv.V_TOP)
+        return noise.noise_sum_uv(noise.level_lines(folder, k, c_hold, c_ramp, temp, window, 1.0))
+
+    sigma_uv = noise.noise_by_level(levels, deck_levels, sum_at)
+    for v, s_uv in zip(levels, sigma_uv):
+        print(f"# noise at {v:.2f} V, its own window: {s_uv:.1f} uV")
+    return sigma_uv * 1e-6, c_ramp
 
 
 # ---- model runs -------------------------------------------------------------------------------
@@ -372,8 +375,8 @@ def main() -> int:
     parts = [LEVELS[:half], LEVELS[half:]]
     ctrl_lib = build_controller(folder, ROOT)
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        f_noise = pool.submit(noise_estimate, os.path.join(folder, "noise"), header, trim,
-                              seen[trim])
+        f_noise = pool.submit(noise_table, os.path.join(folder, "noise"), header, trim,
+                              seen[trim], LEVELS)
         f_frame = pool.submit(conv.run_frame, folder, header, ctrl_lib, trim, "1.3V",
                               f"{V_AGREE:g}", 0)
         f_blocks = [pool.submit(run_ngspice, os.path.join(folder, f"blocks_{k}"), "blocks.sp",
@@ -398,8 +401,8 @@ def main() -> int:
     lv = level_tables(rows, trip, slope)
     t_rel = need(ramp_vals, "t_rel", "effective ramp")
     ramp = effective_ramp(os.path.join(folder, "ramp", "ramp_raw.txt"), t_rel, c_ramp)
-    tables = model_tables.Tables(trim, lv["t_release"], lv["t_decide"], sigma, v_divider,
-                                 RAMP_DT, ramp, lv["levels"], lv["offset"], lv["delay"])
+    tables = model_tables.Tables(trim, lv["t_release"], lv["t_decide"], v_divider, RAMP_DT,
+                                 ramp, lv["levels"], lv["offset"], lv["delay"], sigma)
     tables_path = os.path.join(folder, "model_tables.txt")
     model_tables.write(tables_path, tables)
     print(f"# tables: t_release {lv['t_release'] * 1e9:.2f} ns, t_decide"
@@ -407,7 +410,8 @@ def main() -> int:
           f" {c_ramp * 1e12:.3f} pF")
     for v, o, d in zip(lv["levels"], lv["offset"], lv["delay"]):
         print(f"# level {v:.2f} V: offset {o * 1e3:+.3f} mV, comparator delay {d * 1e9:.2f} ns")
-    print(f"noise_uv = {sigma * 1e6:.1f}")
+    print(f"noise_uv = {np.interp(V_AGREE, lv['levels'], sigma) * 1e6:.1f}")
+    print(f"noise_max_uv = {sigma.max() * 1e6:.1f}")
 
     # agreement at 1.3 V, the model without its noise draw (the transistor frame has none)
     codes, frac = {}, {}
@@ -442,6 +446,16 @@ def main() -> int:
     print(f"dnl_lsb = {abs(dnl_w):.4f}")
     print(f"inl_lsb = {abs(inl_w):.4f}")
     print(f"hits_per_code = {hist[1:-1].mean():.2f}")
+
+    # the histogram's own counting noise (one sigma a code, at the noisiest level), and the
+    # model's transfer without the noise draw: what the tables alone give
+    u_dnl, u_inl = histogram.counting_sigma(sigma.max() / linearity.LSB_V, 1.0 / HITS_PER_CODE)
+    print(f"dnl_counting_sigma_lsb = {u_dnl:.4f}")
+    print(f"inl_counting_sigma_lsb = {u_inl:.4f}")
+    quiet, _ = run_model(folder, "hist_noiseless", tables_path, trim, ramp_args + ["+noiseless"])
+    dnl_q, inl_q = histogram.dnl_inl(histogram.code_histogram(quiet))
+    print(f"dnl_noiseless_lsb = {abs(histogram.worst_abs(dnl_q)[0]):.4f}")
+    print(f"inl_noiseless_lsb = {abs(histogram.worst_abs(inl_q)[0]):.4f}")
     np.savetxt(os.path.join(folder, "inl.txt"), np.column_stack((np.arange(1, 1024), inl)),
                fmt="%d %.5f", header="code_into inl_lsb")
 

@@ -13,10 +13,17 @@ INL is taken at the transitions against the line through the first and last of t
 endpoint line). Since the widths add up to N-2 LSB, that line is the ideal one and INL_1 and
 INL_{N-1} are zero.
 
+With a ramp of step s (LSB) under Gaussian noise sigma (LSB), the count below one transition
+varies by var = sum_i Phi(x_i / sigma) (1 - Phi(x_i / sigma)) over the inputs' distances x_i
+from it, sigma / (s sqrt(pi)) when sigma >> s. DNL_k rests on two transitions and INL_k on one:
+
+    u_DNL = s sqrt(2 var)        u_INL = s sqrt(var)        (LSB, one sigma)
+
     python3 -m etal.histogram CODES_FILE [N]     prints dnl_lsb, inl_lsb and hits_per_code
 """
 from __future__ import annotations
 
+import math
 import sys
 
 import numpy as np
@@ -59,6 +66,29 @@ def dnl_inl(hist) -> tuple[np.ndarray, np.ndarray]:
     dnl = inner / mean - 1.0
     inl = np.concatenate(([0.0], np.cumsum(dnl)))
     return dnl, inl
+
+
+def transition_count_var(sigma_lsb: float, step_lsb: float, phases: int = 64) -> float:
+    """Variance (hits^2) of the number of ramp inputs, `step_lsb` apart, that fall below one
+    transition under Gaussian noise of `sigma_lsb`, averaged over where the transition lies
+    between two inputs."""
+    if not (math.isfinite(sigma_lsb) and math.isfinite(step_lsb)) or sigma_lsb < 0 \
+            or step_lsb <= 0:
+        raise HistogramError("noise must be finite and not negative, the step positive")
+    if sigma_lsb == 0.0:
+        return 0.0
+    reach = int(math.ceil(8.0 * sigma_lsb / step_lsb)) + 1
+    offsets = (np.arange(-reach, reach + 1)[None, :] + (np.arange(phases)[:, None] + 0.5)
+               / phases) * step_lsb / sigma_lsb
+    p = 0.5 * (1.0 + np.vectorize(math.erf)(offsets / math.sqrt(2.0)))
+    return float(np.mean(np.sum(p * (1.0 - p), axis=1)))
+
+
+def counting_sigma(sigma_lsb: float, step_lsb: float) -> tuple[float, float]:
+    """(u_DNL, u_INL) in LSB, one sigma: the counting noise of a ramp histogram of step
+    `step_lsb` under input noise `sigma_lsb`."""
+    var = transition_count_var(sigma_lsb, step_lsb)
+    return step_lsb * math.sqrt(2.0 * var), step_lsb * math.sqrt(var)
 
 
 def worst_abs(values) -> tuple[float, int]:

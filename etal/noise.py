@@ -39,7 +39,7 @@ import math
 import os
 import re
 import sys
-from typing import Iterable, Sequence
+from typing import Callable, Iterable, Sequence
 
 import numpy as np
 
@@ -110,6 +110,26 @@ def count_window_s(clocks: float, level: float, v_search: float = 2.6,
         if isinstance(x, bool) or not isinstance(x, (int, float)) or not (math.isfinite(x) and x > 0):
             raise ValueError(f"{name} must be a positive number: {x!r}")
     return clocks * t_clk * level / v_search
+
+
+def noise_by_level(levels: Sequence[float], deck_levels: Sequence[float],
+                   sum_at: Callable[[int, float], float]) -> np.ndarray:
+    """The noise (same unit as sum_at) at each of `levels`. sum_at(k, v) is the RSS of deck
+    level k's lines taken with level v's own count window; between the two deck levels that
+    bracket v it is linear in v, and beyond the ends it takes the end level's lines (still
+    with v's window). deck_levels must rise strictly."""
+    deck = np.asarray(deck_levels, dtype=float)
+    if deck.ndim != 1 or deck.size < 2 or np.any(np.diff(deck) <= 0):
+        raise ValueError("the deck's levels must be two or more, rising strictly")
+    out = []
+    for v in levels:
+        if not math.isfinite(v):
+            raise ValueError(f"level {v!r} is not finite")
+        k = int(np.clip(np.searchsorted(deck, v) - 1, 0, deck.size - 2))
+        frac = float(np.clip((v - deck[k]) / (deck[k + 1] - deck[k]), 0.0, 1.0))
+        lo, hi = sum_at(k, v), sum_at(k + 1, v)
+        out.append(lo + frac * (hi - lo))
+    return np.array(out)
 
 
 def noise_sum_uv(lines: Iterable[tuple[str, float]],

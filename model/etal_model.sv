@@ -18,7 +18,6 @@ module etal_model (
   int  table_trim;
   real t_release;
   real t_decide;
-  real noise_sigma;
   real v_divider;
   real ramp_dt;
   real ramp[];
@@ -26,6 +25,7 @@ module etal_model (
   real level[];
   real offset[];
   real delay[];
+  real noise_sigma[];
 
   int  seed = 1;
   bit  noiseless = 1'b0;
@@ -72,7 +72,7 @@ module etal_model (
 
     expect_word(fd, path, "etal_model_tables");
     read_real(fd, path, "version", version);
-    if (version != 1.0) table_error(path, "version is not 1");
+    if (version != 2.0) table_error(path, "version is not 2");
     expect_word(fd, path, "trim");
     read_count(fd, path, "trim", table_trim);
     if (table_trim > 15) table_error(path, "trim is not a 4-bit code");
@@ -80,9 +80,6 @@ module etal_model (
     read_real(fd, path, "t_release", t_release);
     expect_word(fd, path, "t_decide");
     read_real(fd, path, "t_decide", t_decide);
-    expect_word(fd, path, "noise");
-    read_real(fd, path, "noise", noise_sigma);
-    if (noise_sigma < 0.0) table_error(path, "noise is negative");
     expect_word(fd, path, "v_divider");
     read_real(fd, path, "v_divider", v_divider);
 
@@ -104,10 +101,13 @@ module etal_model (
     level  = new[n_level];
     offset = new[n_level];
     delay  = new[n_level];
+    noise_sigma = new[n_level];
     for (int k = 0; k < n_level; k++) begin
       read_real(fd, path, "level", level[k]);
       read_real(fd, path, "offset", offset[k]);
       read_real(fd, path, "delay", delay[k]);
+      read_real(fd, path, "noise", noise_sigma[k]);
+      if (noise_sigma[k] < 0.0) table_error(path, "noise is negative");
       if (k > 0 && level[k] <= level[k-1]) table_error(path, "levels do not rise strictly");
     end
 
@@ -207,7 +207,8 @@ module etal_model (
     real t_cross;
 
     if ($isunknown(trim_o)) $fatal(1, "etal_model: trim_o is unknown at the ramp release");
-    v_hold_eff = v_held + at_level(offset, v_held) + (noiseless ? 0.0 : noise_sigma * gauss());
+    v_hold_eff = v_held + at_level(offset, v_held)
+               + (noiseless ? 0.0 : at_level(noise_sigma, v_held) * gauss());
     t_cross = crossing(v_hold_eff);
     if (t_cross > 0.0) t_cross = t_cross * trim_ratio(table_trim) / trim_ratio(int'(trim_o));
 

@@ -59,7 +59,7 @@ module etal_logic_tb;
   // model tables
   //----------------------------------------------------------------------------
   int  tab_trim;
-  real t_release, t_decide, noise, v_divider, ramp_dt;
+  real t_release, t_decide, v_divider, ramp_dt, noise_max;
   real ramp[], levels[], offsets[], delays[];
 
   function automatic string word(input int fd);
@@ -89,11 +89,10 @@ module etal_logic_tb;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "etal_logic_tb: cannot open %s", path);
 
-    if (keyword(fd, "etal_model_tables") != 1.0) $fatal(1, "etal_logic_tb: table version is not 1");
+    if (keyword(fd, "etal_model_tables") != 2.0) $fatal(1, "etal_logic_tb: table version is not 2");
     tab_trim  = int'(keyword(fd, "trim"));
     t_release = keyword(fd, "t_release");
     t_decide  = keyword(fd, "t_decide");
-    noise     = keyword(fd, "noise");
     v_divider = keyword(fd, "v_divider");
 
     count   = int'(keyword(fd, "ramp"));
@@ -105,15 +104,20 @@ module etal_logic_tb;
     levels  = new[count];
     offsets = new[count];
     delays  = new[count];
+    noise_max = 0.0;
     foreach (levels[i]) begin
+      real noise;
       levels[i]  = number(fd);
       offsets[i] = number(fd);
       delays[i]  = number(fd);
+      noise      = number(fd);
+      if (noise > noise_max) noise_max = noise;
     end
     $fclose(fd);
 
     // The expected codes hold for a noiseless model only.
-    if (noise != 0.0) $fatal(1, "etal_logic_tb: noise %g in the tables, 0 needed", noise);
+    if (noise_max != 0.0)
+      $fatal(1, "etal_logic_tb: noise up to %g in the tables, 0 needed", noise_max);
     if (ramp.size() < 2 || levels.size() < 2 || ramp_dt <= 0.0)
       $fatal(1, "etal_logic_tb: tables too short");
     $display("tables %s: trim %0d, %0d ramp points of %g s, %0d levels, divider %g V",

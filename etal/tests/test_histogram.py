@@ -102,3 +102,30 @@ def test_command_on_files(tmp_path):
         bad = subprocess.run([sys.executable, "-m", "etal.histogram", os.path.join(CASES, name)],
                              cwd=ROOT, capture_output=True, text=True)
         assert bad.returncode != 0 and "dnl_lsb" not in bad.stdout
+
+
+def test_counting_sigma_known_answer():
+    # sigma >> step: u_DNL = sqrt(2 sigma step / sqrt(pi)), u_INL = sqrt(sigma step / sqrt(pi))
+    u_dnl, u_inl = histogram.counting_sigma(0.107, 0.01)
+    assert u_dnl == pytest.approx(np.sqrt(2 * 0.107 * 0.01 / np.sqrt(np.pi)), rel=0.02)
+    assert u_inl == pytest.approx(np.sqrt(0.107 * 0.01 / np.sqrt(np.pi)), rel=0.02)
+    assert histogram.counting_sigma(0.0, 0.01) == (0.0, 0.0)
+
+
+def test_counting_sigma_against_a_noisy_ramp():
+    """An ideal quantiser under a ramp of 1/50 LSB steps and 0.2 LSB of noise: the spread of
+    its DNL over codes is the counting sigma."""
+    rng = np.random.default_rng(5)
+    step, sigma = 0.02, 0.2
+    v = np.arange(0.0, 1024.0, step)
+    codes = np.clip(np.floor(v + sigma * rng.standard_normal(v.size)), 0, 1023).astype(int)
+    dnl, inl = histogram.dnl_inl(histogram.code_histogram(codes))
+    u_dnl, u_inl = histogram.counting_sigma(sigma, step)
+    assert np.std(dnl[5:-5]) == pytest.approx(u_dnl, rel=0.1)
+    assert np.std(inl[5:-5]) < 3 * u_inl
+
+
+@pytest.mark.parametrize("sigma, step", [(-0.1, 0.01), (0.1, 0.0), (float("nan"), 0.01)])
+def test_counting_sigma_bad_input(sigma, step):
+    with pytest.raises(histogram.HistogramError):
+        histogram.counting_sigma(sigma, step)

@@ -141,6 +141,42 @@ def test_noise_draw(sims, tmp_path):
     assert np.ptp(quiet) == 0
 
 
+def test_noise_follows_level(sims, tmp_path):
+    """The noise draw takes the level's own row: 1 LSB at 0.3 V, 3 LSB at 2.4 V."""
+    tables = mt.nominal()
+    tables.noise = np.interp(tables.levels, [0.3, 2.4], [1 * LSB, 3 * LSB])
+    low, _, _ = run(sims["verilator"], tmp_path, tables, "+vin=0.3012", "+conversions=400")
+    high, _, _ = run(sims["verilator"], tmp_path, tables, "+vin=2.4012", "+conversions=400")
+    assert np.std(low) == pytest.approx(1.0, rel=0.2)
+    assert np.std(high) == pytest.approx(3.0, rel=0.15)
+    assert np.std(high) / np.std(low) == pytest.approx(3.0, rel=0.25)
+
+
+def test_narrow_offset_step_moves_dnl(sims, tmp_path):
+    """A 1.2 LSB offset step 10 mV wide at 1.3 V, in table rows 5 mV apart there, moves DNL:
+    the codes where the offset rises over one row narrow (about -0.4 LSB), the codes where it
+    falls widen (about +1.2 LSB); the same table without the step gives a flat histogram."""
+    tables = mt.nominal()
+    fine = np.round(np.arange(1.28, 1.3201, 0.005), 4)
+    levels = np.union1d(np.round(tables.levels, 4), fine)
+    step = np.where((levels > 1.2949) & (levels < 1.3051), 1.2 * LSB, 0.0)
+    tables.levels = levels
+    tables.offset = step
+    tables.delay = np.full_like(levels, 20e-9)
+    tables.noise = np.zeros_like(levels)
+    args = ["+vstart=1.2", "+vstop=1.4", f"+step={LSB / 20:.9e}"]
+    codes, _, _ = run(sims["verilator"], tmp_path, tables, *args)
+    dnl, _ = histogram.dnl_inl(histogram.code_histogram(codes)[codes.min():codes.max() + 1])
+    tables.offset = np.zeros_like(levels)
+    flat_codes, _, _ = run(sims["verilator"], tmp_path, tables, *args)
+    flat, _ = histogram.dnl_inl(
+        histogram.code_histogram(flat_codes)[flat_codes.min():flat_codes.max() + 1])
+    seen = dnl[np.abs(dnl) > 0.01]
+    assert np.max(np.abs(flat[np.abs(flat) > 0.01])) < 0.2
+    assert np.max(dnl) > 0.8 and np.min(dnl) < -0.3
+    assert seen.size < 12
+
+
 def test_icarus_agrees_with_verilator(sims, tmp_path):
     tables = mt.nominal(noise=0.5 * LSB)
     args = ("+vstart=0.2", "+vstop=2.4", "+step=0.11", "+seed=7", "+trim=9")
@@ -169,5 +205,6 @@ def test_good_small_table_runs(sims, tmp_path):
     tables.levels = np.linspace(0.0, 2.8, 5)
     tables.offset = np.zeros(5)
     tables.delay = np.full(5, 20e-9)
+    tables.noise = np.zeros(5)
     code, _ = code_and_time(sims, tmp_path, tables, "+vin=1.3")
     assert code == 503

@@ -17,7 +17,8 @@ def test_round_trip(tmp_path):
     mt.write(str(path), tables)
     back = mt.read(str(path))
     assert back.trim == 9
-    assert back.noise == pytest.approx(3.5e-4)
+    assert np.allclose(back.noise, 3.5e-4)
+    assert back.noise.shape == back.levels.shape
     assert back.ramp_dt == pytest.approx(10e-9)
     assert np.allclose(back.ramp, tables.ramp, rtol=1e-6, atol=1e-9)
     assert np.allclose(back.delay, 20e-9)
@@ -51,5 +52,26 @@ def test_bad_files_fail(name):
 def test_falling_ramp_refused():
     tables = mt.nominal()
     tables.ramp = tables.ramp[::-1].copy()
+    with pytest.raises(mt.TableError):
+        tables.check()
+
+
+def test_noise_by_level_round_trip(tmp_path):
+    tables = mt.nominal()
+    tables.noise = np.linspace(1e-4, 4e-4, len(tables.levels))
+    path = tmp_path / "tables.txt"
+    mt.write(str(path), tables)
+    back = mt.read(str(path))
+    assert back.noise[0] == pytest.approx(1e-4)
+    assert back.noise[-1] == pytest.approx(4e-4)
+
+
+def test_noise_bad_rows_refused():
+    tables = mt.nominal()
+    tables.noise = tables.noise[:-1].copy()
+    with pytest.raises(mt.TableError):
+        tables.check()
+    tables = mt.nominal()
+    tables.noise[3] = -1e-6
     with pytest.raises(mt.TableError):
         tables.check()

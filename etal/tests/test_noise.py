@@ -287,3 +287,19 @@ def test_count_window_of_a_searched_trim():
 def test_count_window_refuses_a_missing_or_garbled_search(args):
     with pytest.raises(ValueError):
         N.count_window_s(*args)
+
+
+def test_noise_by_level_interpolates_between_deck_levels():
+    # deck levels 0.1, 1.3, 2.5 V; each level's sum grows with the window (here with v)
+    def sum_at(k, v):
+        return [100.0, 200.0, 400.0][k] + 10.0 * v
+    got = N.noise_by_level([0.1, 0.7, 1.3, 1.9, 2.5, 2.7], [0.1, 1.3, 2.5], sum_at)
+    want = [101.0, 157.0, 213.0, 319.0, 425.0, 427.0]
+    assert np.allclose(got, want)
+
+
+def test_noise_by_level_needs_rising_deck_levels():
+    with pytest.raises(ValueError):
+        N.noise_by_level([1.0], [1.3, 0.1], lambda k, v: 1.0)
+    with pytest.raises(ValueError):
+        N.noise_by_level([float("nan")], [0.1, 1.3], lambda k, v: 1.0)
