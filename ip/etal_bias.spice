@@ -8,8 +8,8 @@
 * the strong-inversion output copies accurate (Vov near 0.55 V, drains 0.9 V apart)
 XMN1 nb na vssa vssa sg13_hv_nmos w=3u l=24u ng=1 as=1.0p ad=1.0p ps=6.7u pd=6.7u
 XMN2 nc nb na vssa sg13_hv_nmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-* R1 = 600 kOhm: Vgs(MN1) about 1.2 V over 2 uA. 284 um of rppd, 0.5 um wide, as a folded
-* run of 8 bends
+* R1 = 600 kOhm: Vgs(MN1) about 1.2 V over 2 uA. 1136 um of rppd, 0.5 um wide: l is per
+* segment, 8 segments of 142 um joined by 7 bends
 XR1 na vssa vssa rppd w=0.5u l=142u b=7
 * PMOS mirror, L = 12 um; MP1 is the diode. Loop devices and output copies are 9 times the
 * area of their first cut (3 x W, 3 x L): their flicker noise, carried by ib_ramp into the
