@@ -9,13 +9,20 @@ squares,
 
     vn = sqrt(sum_i vn_i^2)
 
-with the sources
-  - kT/C of the hold capacitor C_H and of the ramp capacitor C_R:  vn = sqrt(k T / C);
-  - buffer and bias, sampled on C_H: the .noise total at the hold node while tracking
-    (its switch's own kT/C is the line above, not counted again);
-  - comparator: .noise referred to its input at the trip point;
+The comparator is auto-zeroed while balanced, so the channel converts bout at the instant its
+second storage switch opens against the ramp, with vhold (C_H) common to the stored and the
+compared value: C_H's kT/C and the buffer noise held on it drop out. The sources are
+  - kT/C of the ramp capacitor C_R: vn = sqrt(k T / C_R);
+  - kT/C of the comparator's first storage pair C_S, referred to the input by the first
+    stage's gain A1: vn = sqrt(2 k T / C_S) / A1 (an upper bound: the second storage loop,
+    still closed when the first pair opens, stores most of it);
+  - buffer and bias at bout while the comparator's storage loops are closed, through the
+    comparator's own bandwidth (its gain table, normalised), once;
+  - comparator: sampled twice, at the auto-zero and at the crossing a time t_x later, so its
+    output noise is weighted by 2 (1 - cos 2 pi f t_x) (correlated double sampling: white
+    noise counted twice, 1/f noise below 1/t_x cancelled), referred by its gain;
   - ramp source, mirror and bias: the current noise S_I(f) of the source, integrated on C_R
-    over the count window T,
+    over the level's own count window T,
 
         vn^2 = integral_{f_lo}^{inf} S_I(f) * sin^2(pi f T) / (pi f C_R)^2 df,
 
@@ -23,15 +30,18 @@ with the sources
 
 As the noise bench's post (benches/noise.sp writes the tables in $SIGNOFF_DIR):
 
-    python3 -m etal.noise [--levels 0.1,1.3,2.5] [--temp C] [--window 80e-6]
+    python3 -m etal.noise --clocks N --c-store F [--levels 0.1,1.3,2.5] [--temp C]
+                          [--vsearch 2.6]
 
-reads, for each level K, noise_hold_K.txt (f, S_tot, S_switch, gain vin->vhold),
-noise_cmp_K.txt (f, S_out, gain inp->out) and noise_ramp_K.txt (f, S_I); then caps.txt
-(c_hold = F, c_ramp = F) and rppd.txt (f, |Z|, S_v of a lone rppd). The temperature is
+reads, for each level K, noise_bout_K.txt (f, S_bout, gain vin->bout), noise_cmp_K.txt
+(f, S_out, gain inp->o2-o1, the first stage's output with the storage loops closed) and
+noise_ramp_K.txt (f, S_I); then caps.txt (c_hold = F, c_ramp = F) and rppd.txt (f, |Z|, S_v
+of a lone rppd). A level's count window is clocks * t_clk * level / vsearch, the ramp having
+reached vsearch in `clocks` clock periods at the searched trim. The temperature is
 $SIGNOFF_TEMP unless --temp gives it. It prints vn_uv (the worst level's RSS), the level, each
 line there and the capacitances, and exits non-zero on a missing, short or garbled table, or
-on an operating point that is not the channel's (gain vin->vhold not 1, comparator gain under
-10, a silent rppd).
+on an operating point that is not the channel's (gain vin->bout not 1, first-stage gain under
+5, a silent rppd).
 """
 from __future__ import annotations
 
@@ -133,7 +143,7 @@ def noise_by_level(levels: Sequence[float], deck_levels: Sequence[float],
 
 
 def noise_sum_uv(lines: Iterable[tuple[str, float]],
-                 required: Sequence[str] = ("ktc_hold", "ktc_ramp", "buffer", "comparator",
+                 required: Sequence[str] = ("ktc_store", "ktc_ramp", "buffer", "comparator",
                                             "ramp")) -> float:
     """Root sum of squares (uV rms) of the named input-referred lines.
 
@@ -238,33 +248,6 @@ def last_pole_hz(f: Sequence[float], gain: Sequence[float]) -> float:
     return float(math.exp(x0 + (th - y0) * (x1 - x0) / (y1 - y0)))
 
 
-def hold_noise_uv(f: Sequence[float], s_tot: Sequence[float], s_switch: Sequence[float],
-                  gain: Sequence[float], f_lo: float = 1.0, tail_max: float = 0.03) -> float:
-    """Buffer and bias noise sampled on C_H (uV rms, referred to the input through the gain at
-    f_lo): the .noise total at the hold node less the sampler switch's own spectrum (its kT/C
-    is a line of its own), integrated from f_lo to the table's top, which must lie at 10x the
-    last pole or more and leave under `tail_max` of the variance in its last decade (3 % of
-    the variance is 1.5 % of the rms; one pole at 1/500 of the top leaves 1.1 %)."""
-    f = np.asarray(f, float)
-    tot = np.asarray(s_tot, float)
-    sw = np.asarray(s_switch, float)
-    if tot.shape != f.shape or sw.shape != f.shape:
-        raise ValueError("the hold-node tables differ in length")
-    if np.any(sw > tot * (1 + 1e-9) + 1e-40):
-        raise ValueError("the switch's spectrum exceeds the total at the hold node")
-    s = np.clip(tot - sw, 0.0, None)
-    g0 = abs(float(np.asarray(gain, float)[0]))
-    if not g0 > 0:
-        raise ValueError("the gain to the hold node is zero")
-    top = last_pole_hz(f, gain)
-    if f[-1] < 10 * top:
-        raise ValueError(f"the table stops at {f[-1]:.3g} Hz, under 10x the last pole {top:.3g} Hz")
-    v2 = integrate_psd(f, s, f_lo)
-    if v2 > 0 and integrate_psd(f, np.where(f >= f[-1] / 10, s, 0.0), f_lo) > tail_max * v2:
-        raise ValueError("the hold-node noise has not converged by the table's top")
-    return math.sqrt(v2) / g0 * 1e6
-
-
 def comparator_noise_uv(f: Sequence[float], s_out: Sequence[float], gain: Sequence[float],
                         f_lo: float = 1.0, tail_max: float = 0.03) -> float:
     """Comparator noise referred to its input (uV rms): the output noise integrated from f_lo
@@ -282,6 +265,55 @@ def comparator_noise_uv(f: Sequence[float], s_out: Sequence[float], gain: Sequen
     if v2 > 0 and integrate_psd(f, np.where(f >= f[-1] / 10, s, 0.0), f_lo) > tail_max * v2:
         raise ValueError("the comparator's output noise has not converged by the table's top")
     return math.sqrt(v2) / g[0] * 1e6
+
+
+def cds_weight(f: Sequence[float], t_x: float) -> np.ndarray:
+    """2 (1 - cos 2 pi f t_x): the power weight of a noise sampled twice, t_x apart, and
+    differenced."""
+    if not (math.isfinite(t_x) and t_x > 0):
+        raise ValueError(f"the time between the two samples must be positive: {t_x!r}")
+    return 2.0 * (1.0 - np.cos(2.0 * math.pi * np.asarray(f, float) * t_x))
+
+
+def sampled_comparator_uv(f: Sequence[float], s_out: Sequence[float], gain: Sequence[float],
+                          t_x: float, f_lo: float = 1.0, tail_max: float = 0.03) -> float:
+    """Comparator noise referred to its input (uV rms) when it is auto-zeroed and then
+    compared t_x later: its output noise weighted by cds_weight, integrated from f_lo,
+    divided by its gain at f_lo. The weight oscillates every 1/t_x in f, finer than the
+    deck's grid, so each trapezoid takes the weight's mean over its interval."""
+    cds_weight([f_lo], t_x)
+    f, s = _density_table(f, s_out, f_lo, "S_out")
+    g = np.abs(np.asarray(gain, float))
+    if g.shape != f.shape:
+        raise ValueError("the comparator tables differ in length")
+    if not g[0] > 0:
+        raise ValueError("the comparator's gain is zero")
+    keep = f >= f_lo
+    fk, sk = f[keep], s[keep]
+    wt = 2.0 * math.pi * t_x
+    mean_w = 2.0 - 2.0 * (np.sin(wt * fk[1:]) - np.sin(wt * fk[:-1])) / (wt * np.diff(fk))
+    parts = 0.5 * (sk[1:] + sk[:-1]) * np.diff(fk) * mean_w
+    v2 = float(np.sum(parts))
+    if v2 > 0 and float(np.sum(parts[fk[1:] > f[-1] / 10])) > tail_max * v2:
+        raise ValueError("the comparator's output noise has not converged by the table's top")
+    return math.sqrt(v2) / g[0] * 1e6
+
+
+def band_limited_uv(f: Sequence[float], s: Sequence[float], gain: Sequence[float],
+                    band: Sequence[float], f_lo: float = 1.0, tail_max: float = 0.03) -> float:
+    """A noise density s at a node whose gain from the input is `gain`, seen through a
+    low-pass `band` (normalised to its value at f_lo), referred to the input (uV rms):
+        vn = sqrt(integral s |band / band(f_lo)|^2 df) / |gain(f_lo)|.
+    The four tables share one frequency grid."""
+    f = np.asarray(f, float)
+    s = np.asarray(s, float)
+    g = np.abs(np.asarray(gain, float))
+    b = np.abs(np.asarray(band, float))
+    if not (f.shape == s.shape == g.shape == b.shape):
+        raise ValueError("the tables differ in length")
+    if not (g[0] > 0 and b[0] > 0):
+        raise ValueError("a gain at f_lo is zero")
+    return comparator_noise_uv(f, s * (b / b[0]) ** 2, g, f_lo, tail_max)
 
 
 def rppd_noise_ratio(z: Sequence[float], s_v: Sequence[float], temp_c: float) -> float:
@@ -318,22 +350,27 @@ def worst_level(per_level: dict[float, Sequence[tuple[str, float]]]) -> tuple[fl
     return best
 
 
-def level_lines(run_dir: str, k: int, c_hold: float, c_ramp: float, temp_c: float,
-                 t_window: float, f_lo: float):
+def level_lines(run_dir: str, k: int, c_store: float, c_ramp: float, temp_c: float,
+                t_window: float, f_lo: float):
+    """The input-referred lines (name, uV rms) of deck level k, with t_window the level's
+    count window (the time from the auto-zero to the crossing, within a few clocks)."""
     j = lambda name: os.path.join(run_dir, name)  # noqa: E731
-    h = read_spectrum(j(f"noise_hold_{k}.txt"), 4)
-    g_hold = abs(h[0, 3])
-    if not 0.98 <= g_hold <= 1.02:
-        raise ValueError(f"level {k}: gain from vin to vhold is {g_hold:.4g}, not the follower's 1")
+    b = read_spectrum(j(f"noise_bout_{k}.txt"), 3)
+    if not 0.98 <= abs(b[0, 2]) <= 1.02:
+        raise ValueError(f"level {k}: gain from vin to bout is {abs(b[0, 2]):.4g}, "
+                         "not the follower's 1")
     c = read_spectrum(j(f"noise_cmp_{k}.txt"), 3)
-    if abs(c[0, 2]) < 10:
-        raise ValueError(f"level {k}: comparator gain {abs(c[0, 2]):.3g} under 10: not balanced")
+    a1 = abs(c[0, 2])
+    if a1 < 5:
+        raise ValueError(f"level {k}: first-stage gain {a1:.3g} under 5: not balanced")
+    if b.shape != c.shape or np.any(b[:, 0] != c[:, 0]):
+        raise ValueError(f"level {k}: the bout and comparator tables have different grids")
     r = read_spectrum(j(f"noise_ramp_{k}.txt"), 2)
     lines = [
-        ("ktc_hold", kt_over_c_uv(c_hold, temp_c)),
+        ("ktc_store", math.sqrt(2.0) * kt_over_c_uv(c_store, temp_c) / a1),
         ("ktc_ramp", kt_over_c_uv(c_ramp, temp_c)),
-        ("buffer", hold_noise_uv(h[:, 0], h[:, 1], h[:, 2], h[:, 3], f_lo)),
-        ("comparator", comparator_noise_uv(c[:, 0], c[:, 1], c[:, 2], f_lo)),
+        ("buffer", band_limited_uv(b[:, 0], b[:, 1], b[:, 2], c[:, 2], f_lo)),
+        ("comparator", sampled_comparator_uv(c[:, 0], c[:, 1], c[:, 2], t_window, f_lo)),
         ("ramp", window_noise_uv(r[:, 0], r[:, 1], c_ramp, t_window, f_lo)),
     ]
     return lines
@@ -344,9 +381,13 @@ def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m etal.noise")
     ap.add_argument("--levels", default="0.1,1.3,2.5")
     ap.add_argument("--temp", type=float, default=None)
-    ap.add_argument("--window", type=float, default=80e-6)
+    ap.add_argument("--clocks", type=float, required=True)
+    ap.add_argument("--vsearch", type=float, default=2.6)
+    ap.add_argument("--c-store", type=float, required=True)
     ap.add_argument("--flo", type=float, default=1.0)
     a = ap.parse_args(argv)
+    if not (math.isfinite(a.c_store) and a.c_store > 0):
+        raise ValueError(f"--c-store must be a positive capacitance: {a.c_store!r}")
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     temp = a.temp
     if temp is None:
@@ -358,7 +399,8 @@ def main(argv: list[str]) -> int:
     c_hold, c_ramp = read_caps(os.path.join(run_dir, "caps.txt"))
     per_level = {}
     for k, lv in enumerate(levels):
-        per_level[lv] = level_lines(run_dir, k, c_hold, c_ramp, temp, a.window, a.flo)
+        window = count_window_s(a.clocks, lv, a.vsearch)
+        per_level[lv] = level_lines(run_dir, k, a.c_store, c_ramp, temp, window, a.flo)
     lv, vn = worst_level(per_level)
     print(f"vn_uv = {vn:.4g}")
     print(f"vn_level_v = {lv:.4g}")
@@ -368,6 +410,7 @@ def main(argv: list[str]) -> int:
         print(f"vn_level{k}_uv = {noise_sum_uv(per_level[l2]):.4g}")
     print(f"c_hold_pf = {c_hold * 1e12:.4g}")
     print(f"c_ramp_pf = {c_ramp * 1e12:.4g}")
+    print(f"c_store_pf = {a.c_store * 1e12:.4g}")
     print(f"rppd_noise_ratio = {ratio:.4g}")
     return 0
 

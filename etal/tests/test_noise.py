@@ -52,7 +52,7 @@ def test_bad_tables_raise(f, s):
 
 
 def test_sum_of_the_budget_lines():
-    lines = [("ktc_hold", 35), ("ktc_ramp", 16), ("buffer", 120), ("comparator", 60),
+    lines = [("ktc_store", 35), ("ktc_ramp", 16), ("buffer", 120), ("comparator", 60),
              ("ramp", 200)]
     assert N.noise_sum_uv(lines) == pytest.approx(243.9, abs=0.1)  # the budget's 244 uV
     # the order does not matter
@@ -60,7 +60,7 @@ def test_sum_of_the_budget_lines():
 
 
 def test_a_source_counted_twice_or_not_at_all_fails():
-    base = [("ktc_hold", 35), ("ktc_ramp", 16), ("buffer", 120), ("comparator", 60),
+    base = [("ktc_store", 35), ("ktc_ramp", 16), ("buffer", 120), ("comparator", 60),
             ("ramp", 200)]
     with pytest.raises(ValueError, match="twice"):
         N.noise_sum_uv(base + [("ramp", 200)])
@@ -107,32 +107,46 @@ def test_last_pole_of_a_single_pole_gain():
         N.last_pole_hz(F, np.ones_like(F))
 
 
-def test_hold_noise_takes_the_switch_out_once():
-    fp, s_buf, s_sw = 1e6, 1e-14, 4e-15
-    g = 1 / np.sqrt(1 + (F / fp) ** 2)
-    tot = lowpass(s_buf + s_sw, fp)
-    sw = lowpass(s_sw, fp)
-    want = math.sqrt(s_buf * fp * math.pi / 2) * 1e6
-    assert N.hold_noise_uv(F, tot, sw, g) == pytest.approx(want, rel=0.01)
-    # four times the buffer's density doubles its line; the switch is not in it
-    tot4 = lowpass(4 * s_buf + s_sw, fp)
-    assert N.hold_noise_uv(F, tot4, sw, g) == pytest.approx(2 * want, rel=0.01)
-    # referred to the input: a gain of 0.5 to the hold node doubles the line
-    assert N.hold_noise_uv(F, tot, sw, 0.5 * g) == pytest.approx(2 * want, rel=0.01)
+def test_sampled_comparator_counts_white_noise_twice():
+    a0, fp, s_in = 20.0, 2e6, 1e-15                    # 32 nV/sqrt(Hz) at the input
+    gain = a0 / np.sqrt(1 + (F / fp) ** 2)
+    once = N.comparator_noise_uv(F, s_in * gain ** 2, gain)
+    twice = N.sampled_comparator_uv(F, s_in * gain ** 2, gain, 40e-6)
+    assert twice == pytest.approx(math.sqrt(2) * once, rel=0.02)
+    with pytest.raises(ValueError):
+        N.sampled_comparator_uv(F, s_in * gain ** 2, gain, 0.0)
+    with pytest.raises(ValueError):
+        N.sampled_comparator_uv(F[:-1], s_in * gain[:-1] ** 2, gain, 40e-6)
 
 
-def test_hold_noise_refuses_a_short_table_or_a_switch_above_the_total():
-    fp = 1e6
-    g = 1 / np.sqrt(1 + (F / fp) ** 2)
-    tot = lowpass(1e-14, fp)
-    short = F <= 5e6                                   # stops at 5x the pole
-    with pytest.raises(ValueError, match="10x"):
-        N.hold_noise_uv(F[short], tot[short], 0 * tot[short], g[short])
-    with pytest.raises(ValueError, match="exceeds"):
-        N.hold_noise_uv(F, tot, 2 * tot, g)
-    flat = np.full_like(F, 1e-14)                      # a density that never rolls off
+def test_sampled_comparator_cancels_flicker_below_one_over_t():
+    # 1/f noise that stops at 100 Hz, sampled 40 us apart: 2 (1 - cos) ~ (2 pi f t)^2 there
+    gain = 20.0 / np.sqrt(1 + (F / 2e6) ** 2)
+    s_out = np.where(F <= 100.0, 1e-12 / F, 0.0)
+    once = N.comparator_noise_uv(F, s_out, gain)
+    twice = N.sampled_comparator_uv(F, s_out, gain, 40e-6)
+    assert twice < 0.05 * once
+    assert N.cds_weight([0.0, 1 / 80e-6], 40e-6) == pytest.approx([0.0, 4.0])
+
+
+def test_buffer_line_through_the_comparator_band():
+    # white noise at bout, follower gain 1, seen through one pole at 2 MHz: S0 pi/2 fc
+    s0, fc = 1e-14, 2e6
+    band = 20.0 / np.sqrt(1 + (F / fc) ** 2)
+    want = math.sqrt(s0 * math.pi / 2 * fc) * 1e6
+    got = N.band_limited_uv(F, np.full_like(F, s0), np.ones_like(F), band)
+    assert got == pytest.approx(want, rel=0.01)
+    # a gain of 0.5 to bout doubles the input-referred line; the band's level does not matter
+    assert N.band_limited_uv(F, np.full_like(F, s0), np.full_like(F, 0.5), 3 * band) == \
+        pytest.approx(2 * want, rel=0.01)
+    # twice the band's pole gives sqrt(2)
+    band2 = 20.0 / np.sqrt(1 + (F / (2 * fc)) ** 2)
+    assert N.band_limited_uv(F, np.full_like(F, s0), np.ones_like(F), band2) == \
+        pytest.approx(math.sqrt(2) * want, rel=0.01)
+    with pytest.raises(ValueError):
+        N.band_limited_uv(F, np.full_like(F, s0), np.ones_like(F), band[:-1])
     with pytest.raises(ValueError, match="converged"):
-        N.hold_noise_uv(F, flat, 0 * flat, g)
+        N.band_limited_uv(F, np.full_like(F, s0), np.ones_like(F), np.ones_like(F))
 
 
 def test_comparator_noise_through_its_gain():
@@ -158,7 +172,7 @@ def test_rppd_ratio_sees_a_silent_or_doubled_resistor():
 
 
 def lines(buf):
-    return [("ktc_hold", 35), ("ktc_ramp", 16), ("buffer", buf), ("comparator", 60),
+    return [("ktc_store", 35), ("ktc_ramp", 16), ("buffer", buf), ("comparator", 60),
             ("ramp", 200)]
 
 
@@ -190,20 +204,24 @@ def test_read_spectrum_and_caps_fail_on_bad_input(tmp_path):
         N.read_caps(os.path.join(CASES, "noise_caps_no_ramp.txt"))
 
 
-def write_run(d, temp=85.0, drop=None, hold_gain=1.0):
-    """A run folder with known lines at three levels: hold 100 uV (level 1: 200 uV),
-    comparator 50 uV, a white ramp current whose window noise is 150 uV, C_H 4 pF, C_R 20 pF."""
-    fp = 1e6
-    g = hold_gain / np.sqrt(1 + (F / fp) ** 2)
-    s_ramp = (150e-6) ** 2 * 2 * (20e-12) ** 2 / 80e-6     # S_I T / (2 C^2) = (150 uV)^2
+CLOCKS = 1040          # the ramp reached 2.6 V in 1040 clocks: level 2.5 V at 78.125 us
+T_TOP = 78.125e-6
+
+
+def write_run(d, temp=85.0, drop=None, bout_gain=1.0):
+    """A run folder with known lines at three levels: buffer at bout 100 uV (level 1: 200 uV)
+    through a 2 MHz comparator band, first-stage gain 20, comparator 50 uV at its input
+    (counted twice: 70.7 uV), a white ramp current whose window noise is 150 uV at 2.5 V
+    (78.125 us), C_H 4 pF, C_R 20 pF."""
+    a0, fc = 20.0, 2e6
+    gc = a0 / np.sqrt(1 + (F / fc) ** 2)
+    s_ramp = (150e-6) ** 2 * 2 * (20e-12) ** 2 / T_TOP     # S_I T / (2 C^2) = (150 uV)^2
     f_r = np.logspace(0, 9, 200001)
-    for k, hold_uv in enumerate((100.0, 200.0, 100.0)):
-        s_buf = (hold_uv * 1e-6 * hold_gain) ** 2 / (fp * math.pi / 2)
-        np.savetxt(d / f"noise_hold_{k}.txt",
-                   np.column_stack([F, lowpass(s_buf + 1e-15, fp), lowpass(1e-15, fp), g]),
-                   header="frequency s_tot s_sw gain", comments=" ")
-        a0, fc = 300.0, 2e6
-        gc = a0 / np.sqrt(1 + (F / fc) ** 2)
+    for k, buf_uv in enumerate((100.0, 200.0, 100.0)):
+        s_buf = (buf_uv * 1e-6 * bout_gain) ** 2 / (fc * math.pi / 2)
+        np.savetxt(d / f"noise_bout_{k}.txt",
+                   np.column_stack([F, np.full_like(F, s_buf), np.full_like(F, bout_gain)]),
+                   header="frequency s_bout gain", comments=" ")
         s_in = (50e-6) ** 2 / (fc * math.pi / 2)
         np.savetxt(d / f"noise_cmp_{k}.txt", np.column_stack([F, s_in * gc ** 2, gc]),
                    header="frequency s_out gain", comments=" ")
@@ -218,19 +236,26 @@ def write_run(d, temp=85.0, drop=None, hold_gain=1.0):
         os.remove(d / drop)
 
 
+ARGS = ["--clocks", str(CLOCKS), "--c-store", "0.3e-12"]
+
+
 def test_main_prints_the_worst_level_and_its_lines(tmp_path, monkeypatch, capsys):
     write_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert N.main(["--temp", "85"]) == 0
+    assert N.main(["--temp", "85", *ARGS]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    ktc_h, ktc_r = N.kt_over_c_uv(4e-12, 85), N.kt_over_c_uv(20e-12, 85)
-    want = math.sqrt(ktc_h ** 2 + ktc_r ** 2 + 200 ** 2 + 50 ** 2 + 150 ** 2)
+    ktc_s = math.sqrt(2) * N.kt_over_c_uv(0.3e-12, 85) / 20.0
+    ktc_r = N.kt_over_c_uv(20e-12, 85)
+    ramp_1v3 = 150 * math.sqrt(1.3 / 2.5)            # its own window, 40.625 us
+    want = math.sqrt(ktc_s ** 2 + ktc_r ** 2 + 200 ** 2 + 2 * 50 ** 2 + ramp_1v3 ** 2)
     assert float(out["vn_uv"]) == pytest.approx(want, rel=0.01)
     assert float(out["vn_level_v"]) == 1.3
     assert float(out["vn_buffer_uv"]) == pytest.approx(200, rel=0.01)
-    assert float(out["vn_comparator_uv"]) == pytest.approx(50, rel=0.01)
-    assert float(out["vn_ramp_uv"]) == pytest.approx(150, rel=0.02)
-    assert float(out["vn_ktc_hold_uv"]) == pytest.approx(35.2, abs=0.2)
+    assert float(out["vn_comparator_uv"]) == pytest.approx(50 * math.sqrt(2), rel=0.02)
+    assert float(out["vn_ramp_uv"]) == pytest.approx(ramp_1v3, rel=0.02)
+    assert float(out["vn_ktc_store_uv"]) == pytest.approx(ktc_s, rel=1e-3)
+    assert float(out["vn_level2_uv"]) == pytest.approx(
+        math.sqrt(ktc_s ** 2 + ktc_r ** 2 + 100 ** 2 + 2 * 50 ** 2 + 150 ** 2), rel=0.01)
     assert float(out["rppd_noise_ratio"]) == pytest.approx(1.0)
 
 
@@ -238,33 +263,42 @@ def test_main_takes_the_temperature_from_signoff(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, temp=0.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "0")
-    assert N.main([]) == 0
+    assert N.main(ARGS) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(out["vn_ktc_hold_uv"]) == pytest.approx(N.kt_over_c_uv(4e-12, 0), rel=1e-3)
+    assert float(out["vn_ktc_ramp_uv"]) == pytest.approx(N.kt_over_c_uv(20e-12, 0), rel=1e-3)
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(ValueError, match="temperature"):
-        N.main([])
+        N.main(ARGS)
 
 
-@pytest.mark.parametrize("drop", ["noise_hold_2.txt", "noise_cmp_0.txt", "noise_ramp_1.txt",
+@pytest.mark.parametrize("drop", ["noise_bout_2.txt", "noise_cmp_0.txt", "noise_ramp_1.txt",
                                   "caps.txt", "rppd.txt"])
 def test_main_fails_on_a_missing_table(tmp_path, monkeypatch, drop):
     write_run(tmp_path, drop=drop)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
-        N.main(["--temp", "85"])
+        N.main(["--temp", "85", *ARGS])
+
+
+def test_main_fails_without_the_search_or_the_storage_cap(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        N.main(["--temp", "85", "--c-store", "0.3e-12"])
+    with pytest.raises(ValueError):
+        N.main(["--temp", "85", "--clocks", "1040", "--c-store=-1e-12"])
 
 
 def test_main_fails_when_the_follower_or_rppd_is_wrong(tmp_path, monkeypatch):
-    write_run(tmp_path, hold_gain=0.5)                 # the hold node does not follow vin
+    write_run(tmp_path, bout_gain=0.5)                 # bout does not follow vin
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="follower"):
-        N.main(["--temp", "85"])
+        N.main(["--temp", "85", *ARGS])
     write_run(tmp_path)
     z = np.full(21, 350e3)
     np.savetxt(tmp_path / "rppd.txt", np.column_stack([np.logspace(4, 6, 21), z, 0 * z]))
     with pytest.raises(ValueError, match="rppd"):
-        N.main(["--temp", "85"])
+        N.main(["--temp", "85", *ARGS])
 
 
 def test_window_integral_on_the_decks_grid():
