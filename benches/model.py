@@ -339,12 +339,14 @@ def noise_table(folder: str, header: str, trim: int, clocks_top: float,
     run_ngspice(folder, "noise.sp", noise_bench.noise_deck(header, env("SIGNOFF_NETLIST"), trim))
     temp = float(env("SIGNOFF_TEMP"))
     noise.trusted_rppd_ratio(folder, temp)
-    c_hold, c_ramp = noise.read_caps(os.path.join(folder, "caps.txt"))
+    _, c_ramp = noise.read_caps(os.path.join(folder, "caps.txt"))
+    c_store = noise_bench.c_store()
     deck_levels = [float(x) for x in noise_bench.LEVELS.split(",")]
 
     def sum_at(k: int, v: float) -> float:
         window = noise.count_window_s(clocks_top, max(v, 0.01), conv.V_TOP)
-        return noise.noise_sum_uv(noise.level_lines(folder, k, c_hold, c_ramp, temp, window, 1.0))
+        return noise.noise_sum_uv(noise.level_lines(folder, k, c_store, c_ramp, temp, window,
+                                                    1.0))
 
     sigma_uv = noise.noise_by_level(levels, deck_levels, sum_at)
     for v, s_uv in zip(levels, sigma_uv):

@@ -19,7 +19,22 @@ from etal import noise  # noqa: E402
 LEVELS = "0.1,1.3,2.5"
 V_TOP_LEVEL = 2.5
 DECK = os.path.join(ROOT, "benches", "noise.sp")
+CMP = os.path.join(ROOT, "ip", "etal_cmp.spice")
+CMIM_F_PER_M2 = 1.5e-3          # cap_cmim, 1.5 fF/um2
 _TRIM_PARAM = re.compile(r"(?m)^\.param\s+t3\s*=.*$")
+_STORE = re.compile(r"(?m)^XCS1A\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$")
+
+
+def c_store() -> float:
+    """The comparator's first storage capacitor (F), from its schematic: the extracted
+    netlist keeps no device names."""
+    with open(CMP) as fh:
+        found = _STORE.findall(fh.read())
+    if len(found) != 1:
+        raise BenchError(f"{CMP}: expected one 'XCS1A a1 o1 cap_cmim w=..u l=..u' line, "
+                         f"found {len(found)}")
+    w, l = (float(x) * 1e-6 for x in found[0])
+    return w * l * CMIM_F_PER_M2
 
 
 def noise_deck(header: str, netlist: str, trim: int) -> str:
@@ -42,13 +57,15 @@ def main() -> int:
     window = noise.count_window_s(seen[trim], V_TOP_LEVEL, conv.V_TOP)
     print(f"trim_code = {trim}")
     print(f"window_us = {window * 1e6:.3f}")
+    c_s = c_store()
 
     vals = run_ngspice(folder, "noise.sp", noise_deck(header, netlist, trim))
     for k in range(3):
         if f"ramp_current_{k}_ua" not in vals:
             raise BenchError(f"the noise deck printed no ramp current at level {k}")
     sys.stdout.flush()
-    return noise.main(["--levels", LEVELS, "--window", f"{window:.6e}"])
+    return noise.main(["--levels", LEVELS, "--clocks", f"{seen[trim]:.6g}",
+                       "--vsearch", f"{conv.V_TOP:g}", "--c-store", f"{c_s:.6e}"])
 
 
 if __name__ == "__main__":

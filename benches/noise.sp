@@ -21,24 +21,26 @@ Vdd_a vdda_a 0 {vdd}
 Vdd_b vdda_b 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* ---- A: the channel tracking (smp and rrst high), .noise at vhold; the blocks wired as in
-* ----    etal_adc, their 3.3 V controls from the rails (the level shifters' static levels)
+* ---- A: the channel holding and zeroing (smp low, rrst high), .noise at bout, which the
+* ----    comparator stores through the balance switch; the blocks wired as in etal_adc, their
+* ----    3.3 V controls from the rails (the level shifters' static levels)
 Vin src_a 0 dc {lev} ac 1
 Rsa src_a vin_a 1k noisy=0
 Xbias_a vdda_a 0 ibb_a ibc_a ibr_a etal_bias
 Xtmux_a vdda_a 0 vin_a bin_a 0 vdda_a etal_tmux
 Xbuf_a vdda_a 0 bin_a bout_a bout_a ibb_a etal_buf
-Xsmp_a vdda_a 0 bout_a vhold_a vdda_a 0 etal_smp
+Xsmp_a vdda_a 0 bout_a vhold_a 0 vdda_a etal_smp
 Xramp_a vdda_a 0 vramp_a bout_a vdda_a 0 ta3 ta2 ta1 ta0 ibr_a etal_ramp
 Xcmp_a vdda_a 0 vramp_a vhold_a cmph_a ibc_a vdda_a 0 etal_cmp
 Xlsd_a vdda_a vddd 0 cmph_a cmp_a etal_lsd
 .nodeset v(bout_a)={lev} v(vhold_a)={lev} v(bin_a)={lev}
 
-* ---- B: comparator balanced at the level, both inputs from noiseless bench sources
+* ---- B: comparator balanced at the level and zeroing (its storage loops closed), both inputs
+* ----    from noiseless bench sources; .noise at the first stage's output o2 - o1
 Vinp inp_b 0 dc {lev} ac 1
 Vinn inn_b 0 dc {lev}
 Xbias_b vdda_b 0 ibb_b ibc_b ibr_b etal_bias
-Xcmp_b vdda_b 0 inp_b inn_b cout_b ibc_b 0 vdda_b etal_cmp
+Xcmp_b vdda_b 0 inp_b inn_b cout_b ibc_b vdda_b 0 etal_cmp
 Xlsd_b vdda_b vddd 0 cout_b cmpl_b etal_lsd
 Xbuf_b vdda_b 0 inn_b bout_b bout_b ibb_b etal_buf
 Xramp_b vdda_b 0 vr_b bout_b vdda_b 0 tb3 tb2 tb1 tb0 ibr_b etal_ramp
@@ -50,7 +52,7 @@ Hi ni_c 0 Vam 1
 Xbias_c vdda_b 0 ibb_c ibc_c ibr_c etal_bias
 Xramp_c vdda_b 0 out_c bout_c 0 vdda_b tb3 tb2 tb1 tb0 ibr_c etal_ramp
 Xbuf_c vdda_b 0 lvl_c bout_c bout_c ibb_c etal_buf
-Xcmp_c vdda_b 0 lvl_c lvl_c cout_c ibc_c 0 vdda_b etal_cmp
+Xcmp_c vdda_b 0 lvl_c lvl_c cout_c ibc_c vdda_b 0 etal_cmp
 
 * ---- D: hold-node and ramp-node capacitance
 Vld lvl_d 0 dc {lev}
@@ -81,9 +83,8 @@ foreach k 0 1 2
   * loop values live in the const plot, which every later plot can read
   setplot const
   let lv = 0.1 + 1.2 * $k
-  * A alone: total at vhold and the sampler switch's own part (one vector a device,
-  *   V/sqrt(Hz)); gain is vin to vhold (the post requires 1: the follower's operating point).
-  *   The other fixtures' supply and level sources sit at 0 V.
+  * A alone: total at bout; gain is vin to bout (the post requires 1: the follower's
+  *   operating point). The other fixtures' supply and level sources sit at 0 V.
   alter Vdd_a dc = $&const.vdd_on
   alter Vin dc = $&lv
   alter Vdd_b dc = 0
@@ -91,12 +92,11 @@ foreach k 0 1 2
   alter Vinn dc = 0
   alter Vlr dc = 0
   alter Vld dc = 0
-  noise v(vhold_a) Vin dec 20 1 1g 1
+  noise v(bout_a) Vin dec 20 1 1g
   setplot previous
-  let s_tot = onoise_spectrum * onoise_spectrum
-  let s_sw = onoise_n.xsmp_a.xmn.nsg13_hv_nmos ^ 2 + onoise_n.xsmp_a.xmp.nsg13_hv_pmos ^ 2
+  let s_bout = onoise_spectrum * onoise_spectrum
   let gain = onoise_spectrum / inoise_spectrum
-  wrdata noise_hold_{$k}.txt s_tot s_sw gain
+  wrdata noise_bout_{$k}.txt s_bout gain
   * B and C with A at 0 V. The ramp source must carry its current (0.47 to 0.96 uA by design)
   alter Vdd_a dc = 0
   alter Vin dc = 0
@@ -112,9 +112,9 @@ foreach k 0 1 2
     echo "noise: at level $k the ramp source carries no current"
     quit 1
   end
-  * B: spectrum at the comparator's gain-stage output x and the gain to it from inp (the
-  *    post requires 10 or more: balanced and linear, not a saturated stage)
-  noise v(xcmp_b.x) Vinp dec 20 1 1g
+  * B: spectrum at the first stage's output o2 - o1 and the gain to it from inp (the post
+  *    requires 5 or more: balanced and linear, not a saturated stage)
+  noise v(xcmp_b.o2, xcmp_b.o1) Vinp dec 20 1 1g
   setplot previous
   let s_out = onoise_spectrum * onoise_spectrum
   let gain = onoise_spectrum / inoise_spectrum

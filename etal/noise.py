@@ -19,8 +19,9 @@ compared value: C_H's kT/C and the buffer noise held on it drop out. The sources
   - buffer and bias at bout while the comparator's storage loops are closed, through the
     comparator's own bandwidth (its gain table, normalised), once;
   - comparator: sampled twice, at the auto-zero and at the crossing a time t_x later, so its
-    output noise is weighted by 2 (1 - cos 2 pi f t_x) (correlated double sampling: white
-    noise counted twice, 1/f noise below 1/t_x cancelled), referred by its gain;
+    first stage's output noise is weighted by 2 (1 - cos 2 pi f t_x) (correlated double
+    sampling: white noise counted twice, 1/f noise below 1/t_x cancelled), taken to ten
+    times that stage's pole and referred by its gain;
   - ramp source, mirror and bias: the current noise S_I(f) of the source, integrated on C_R
     over the level's own count window T,
 
@@ -276,11 +277,13 @@ def cds_weight(f: Sequence[float], t_x: float) -> np.ndarray:
 
 
 def sampled_comparator_uv(f: Sequence[float], s_out: Sequence[float], gain: Sequence[float],
-                          t_x: float, f_lo: float = 1.0, tail_max: float = 0.03) -> float:
+                          t_x: float, f_lo: float = 1.0) -> float:
     """Comparator noise referred to its input (uV rms) when it is auto-zeroed and then
-    compared t_x later: its output noise weighted by cds_weight, integrated from f_lo,
-    divided by its gain at f_lo. The weight oscillates every 1/t_x in f, finer than the
-    deck's grid, so each trapezoid takes the weight's mean over its interval."""
+    compared t_x later: its first stage's output noise weighted by cds_weight, integrated from
+    f_lo to ten times that stage's pole (the later stages, which decide, have long cut off
+    there; above it the table holds only the output node's own floor), divided by the gain at
+    f_lo. The weight oscillates every 1/t_x in f, finer than the deck's grid, so each
+    trapezoid takes the weight's mean over its interval."""
     cds_weight([f_lo], t_x)
     f, s = _density_table(f, s_out, f_lo, "S_out")
     g = np.abs(np.asarray(gain, float))
@@ -288,14 +291,14 @@ def sampled_comparator_uv(f: Sequence[float], s_out: Sequence[float], gain: Sequ
         raise ValueError("the comparator tables differ in length")
     if not g[0] > 0:
         raise ValueError("the comparator's gain is zero")
-    keep = f >= f_lo
+    f_top = 10.0 * last_pole_hz(f, g)
+    if f[-1] < f_top:
+        raise ValueError(f"the table stops at {f[-1]:.3g} Hz, under 10x the pole")
+    keep = (f >= f_lo) & (f <= f_top)
     fk, sk = f[keep], s[keep]
     wt = 2.0 * math.pi * t_x
     mean_w = 2.0 - 2.0 * (np.sin(wt * fk[1:]) - np.sin(wt * fk[:-1])) / (wt * np.diff(fk))
-    parts = 0.5 * (sk[1:] + sk[:-1]) * np.diff(fk) * mean_w
-    v2 = float(np.sum(parts))
-    if v2 > 0 and float(np.sum(parts[fk[1:] > f[-1] / 10])) > tail_max * v2:
-        raise ValueError("the comparator's output noise has not converged by the table's top")
+    v2 = float(np.sum(0.5 * (sk[1:] + sk[:-1]) * np.diff(fk) * mean_w))
     return math.sqrt(v2) / g[0] * 1e6
 
 

@@ -110,9 +110,17 @@ def test_last_pole_of_a_single_pole_gain():
 def test_sampled_comparator_counts_white_noise_twice():
     a0, fp, s_in = 20.0, 2e6, 1e-15                    # 32 nV/sqrt(Hz) at the input
     gain = a0 / np.sqrt(1 + (F / fp) ** 2)
-    once = N.comparator_noise_uv(F, s_in * gain ** 2, gain)
     twice = N.sampled_comparator_uv(F, s_in * gain ** 2, gain, 40e-6)
-    assert twice == pytest.approx(math.sqrt(2) * once, rel=0.02)
+    # to ten times the pole: S_in fp atan(10), twice
+    want = math.sqrt(2 * s_in * fp * math.atan(10)) * 1e6
+    assert twice == pytest.approx(want, rel=0.02)
+    # a floor above the pole, as the first stage's output node has, is left out
+    floor = np.where(F > 2e8, 1e-13, 0.0)
+    assert N.sampled_comparator_uv(F, s_in * gain ** 2 + floor, gain, 40e-6) == \
+        pytest.approx(want, rel=0.02)
+    # referred by the gain: twice the gain, half the line
+    assert N.sampled_comparator_uv(F, s_in * gain ** 2, 2 * gain, 40e-6) == \
+        pytest.approx(want / 2, rel=0.02)
     with pytest.raises(ValueError):
         N.sampled_comparator_uv(F, s_in * gain ** 2, gain, 0.0)
     with pytest.raises(ValueError):
@@ -123,7 +131,7 @@ def test_sampled_comparator_cancels_flicker_below_one_over_t():
     # 1/f noise that stops at 100 Hz, sampled 40 us apart: 2 (1 - cos) ~ (2 pi f t)^2 there
     gain = 20.0 / np.sqrt(1 + (F / 2e6) ** 2)
     s_out = np.where(F <= 100.0, 1e-12 / F, 0.0)
-    once = N.comparator_noise_uv(F, s_out, gain)
+    once = math.sqrt(N.integrate_psd(F, s_out)) / 20.0 * 1e6
     twice = N.sampled_comparator_uv(F, s_out, gain, 40e-6)
     assert twice < 0.05 * once
     assert N.cds_weight([0.0, 1 / 80e-6], 40e-6) == pytest.approx([0.0, 4.0])
@@ -211,7 +219,7 @@ T_TOP = 78.125e-6
 def write_run(d, temp=85.0, drop=None, bout_gain=1.0):
     """A run folder with known lines at three levels: buffer at bout 100 uV (level 1: 200 uV)
     through a 2 MHz comparator band, first-stage gain 20, comparator 50 uV at its input
-    (counted twice: 70.7 uV), a white ramp current whose window noise is 150 uV at 2.5 V
+    (counted twice to ten times its pole: 69 uV), a white ramp current whose window noise is 150 uV at 2.5 V
     (78.125 us), C_H 4 pF, C_R 20 pF."""
     a0, fc = 20.0, 2e6
     gc = a0 / np.sqrt(1 + (F / fc) ** 2)
@@ -247,15 +255,16 @@ def test_main_prints_the_worst_level_and_its_lines(tmp_path, monkeypatch, capsys
     ktc_s = math.sqrt(2) * N.kt_over_c_uv(0.3e-12, 85) / 20.0
     ktc_r = N.kt_over_c_uv(20e-12, 85)
     ramp_1v3 = 150 * math.sqrt(1.3 / 2.5)            # its own window, 40.625 us
-    want = math.sqrt(ktc_s ** 2 + ktc_r ** 2 + 200 ** 2 + 2 * 50 ** 2 + ramp_1v3 ** 2)
+    cmp_uv = 50 * math.sqrt(2 * math.atan(10) / (math.pi / 2))     # to 10x its pole
+    want = math.sqrt(ktc_s ** 2 + ktc_r ** 2 + 200 ** 2 + cmp_uv ** 2 + ramp_1v3 ** 2)
     assert float(out["vn_uv"]) == pytest.approx(want, rel=0.01)
     assert float(out["vn_level_v"]) == 1.3
     assert float(out["vn_buffer_uv"]) == pytest.approx(200, rel=0.01)
-    assert float(out["vn_comparator_uv"]) == pytest.approx(50 * math.sqrt(2), rel=0.02)
+    assert float(out["vn_comparator_uv"]) == pytest.approx(cmp_uv, rel=0.02)
     assert float(out["vn_ramp_uv"]) == pytest.approx(ramp_1v3, rel=0.02)
     assert float(out["vn_ktc_store_uv"]) == pytest.approx(ktc_s, rel=1e-3)
     assert float(out["vn_level2_uv"]) == pytest.approx(
-        math.sqrt(ktc_s ** 2 + ktc_r ** 2 + 100 ** 2 + 2 * 50 ** 2 + 150 ** 2), rel=0.01)
+        math.sqrt(ktc_s ** 2 + ktc_r ** 2 + 100 ** 2 + cmp_uv ** 2 + 150 ** 2), rel=0.01)
     assert float(out["rppd_noise_ratio"]) == pytest.approx(1.0)
 
 
