@@ -154,8 +154,8 @@ def plot_stab(spec, corners, out, run, view):
     plt.close(fig)
 
 
-NOISE_LINES = [("vn_ktc_hold_uv", "kT/C, C_H"), ("vn_ktc_ramp_uv", "kT/C, C_R"),
-               ("vn_buffer_uv", "buffer, bias"), ("vn_comparator_uv", "comparator"),
+NOISE_LINES = [("vn_ktc_store_uv", "kT/C, C_S1"), ("vn_ktc_ramp_uv", "kT/C, C_R"),
+               ("vn_buffer_uv", "buffer, bias at bout"), ("vn_comparator_uv", "comparator, twice"),
                ("vn_ramp_uv", "ramp source"), ("vn_uv", "total (RSS)")]
 
 
