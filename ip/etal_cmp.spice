@@ -14,7 +14,7 @@ XMNC vcn vcn vssa vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.
 XMNP vcp vbn vssa vssa sg13_hv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMPP vcp vcp vdda vdda sg13_hv_pmos w=1u l=6u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * output inverter's own bias: 2 uA into a PMOS diode (ibo). The inverter's edges kick this
-* line instead of ib, which feeds the first stage and XMP10 (doc/failures/503)
+* line instead of ib, which feeds the first stage and XMP10 (doc/failures/503, 506)
 XMNO ibo vbn vssa vssa sg13_hv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMPBO ibo ibo vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * NMOS input pair: 200 um2 each (DR-4), weak inversion at 4 uA a side, tail 8 uA
@@ -54,9 +54,9 @@ XD1B a2 az_hb a2 vssa sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2
 XMPR vr2 ib vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMNR vr2 vr2 vssa vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* gain stage: PMOS pair on a2 / a1, tail 14 uA (x slews into C_S2 in series with x3 at the
-* crossing; 6 uA took 58 ns at fast), NMOS mirror; x rises when inp > inn. R_2 from x to d2
-* keeps x linear near the trip
+* gain stage: PMOS pair on a2 / a1, tail 14 uA, as x slews into C_S2 in series with x3 at the
+* crossing (doc/failures/508), NMOS mirror; x rises when inp > inn. R_2 from x to d2 keeps x
+* linear near the trip
 XMP7 t2 ib vdda vdda sg13_hv_pmos w=28u l=2u ng=1 as=8.4p ad=8.4p ps=56.6u pd=56.6u
 XMP8 d2 a2 t2 vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMP9 x a1 t2 vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
