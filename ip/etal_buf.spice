@@ -93,5 +93,7 @@ XMOS out nb vssa vssa sg13_hv_nmos w=192u l=2u ng=6 as=65.28p ad=65.28p ps=388.0
 * rppd nulling resistor R_z = 6.7 kOhm, near 1/gm of the output device, removes the
 * right-half-plane zero
 XRZ o1 oz vssa rppd w=1u l=26u b=0
-XCC out oz cap_cmim w=60.5u l=60.5u
+* top plate (first) on oz, bottom plate on out: the bottom plate's substrate capacitance
+* then loads the driven output, not oz
+XCC oz out cap_cmim w=60.5u l=60.5u
 .ends etal_buf
