@@ -96,11 +96,12 @@ lappend rows [list n [list \
                     [rep 2 [mos XMTBS n $u_unit_n pbt   nb vssa vssa]]]] \
     [list 1 [rep 2 [mos XMLPS n $u_lps vlp nb vssa vssa]]]]]
 
-# NMOS folded-cascode sinks, interdigitated, sources apart to XRN3 and XRN4
+# NMOS folded-cascode sinks: dummy, A B B A A B B A, dummy; sources apart to XRN3 and XRN4
 set u_sink_n {8 4}                           ;# quarters of XMN3/XMN4 w=32u l=4u
 set s3 [mos XMN3 n $u_sink_n fnl d1 sn3 vssa]
 set s4 [mos XMN4 n $u_sink_n fnr d1 sn4 vssa]
-lappend rows [list n [list [list 0 [list $s3 $s4 $s4 $s3 $s3 $s4 $s4 $s3]]]]
+set sd [mos DUMN n $u_sink_n vssa vssa vssa vssa]
+lappend rows [list n [list [list 0 [list $sd $s3 $s4 $s4 $s3 $s3 $s4 $s4 $s3 $sd]]]]
 
 # PMOS input pair (dummy, A B B A, dummy) in a well on ptail
 set u_pair_p {10 8}                          ;# fingers of XMP1/XMP2, XMSP, XMRP
@@ -151,6 +152,9 @@ lappend rows [list p [list \
 
 # Miller capacitor, above the rows
 set cc_side 60.5                             ;# XCC: 5.5 pF of cap_cmim
+
+# ib's spine leftmost, with a vdda spine beside it over its whole length as a shield
+set spine_first {ib vdda}
 
 set ports {vdda vssa inp inn out ib}
 
@@ -326,7 +330,9 @@ set count_net {}
 dict for {key yt} $tracks { dict incr count_net [lindex $key 2] }
 set spine {}
 set sx [expr {$xmax + 3.0}]
-foreach net [lsort [dict keys $count_net]] {
+set rest [lsort [dict keys $count_net]]
+foreach net $spine_first { set rest [lsearch -all -inline -not -exact $rest $net] }
+foreach net [concat $spine_first $rest] {
     if {[dict get $count_net $net] > 1 || $net in $ports || $net in {out oz}} {
         dict set spine $net $sx
         set sx [expr {$sx + $pitch4}]
@@ -347,8 +353,9 @@ dict for {key yt} $tracks {
 }
 
 #-------------------------------------------------------------------------------
-# Miller capacitor above the rows: Metal5 plate to oz, TopMetal1 to out
+# Miller capacitor above the rows: Metal5 (bottom) plate to out, TopMetal1 to oz
 #-------------------------------------------------------------------------------
+# The bottom plate's capacitance to the substrate then loads the driven output, not oz.
 set capy [expr {$toptrack + 4.0}]
 box 0um [r2 $capy]um 0um [r2 $capy]um
 magic::gencell sg13g2::cap_cmim ucc w $cc_side l $cc_side wmax 100 lmax 100 guard 0
@@ -358,18 +365,23 @@ lassign $cb cx1 cy1 cx2 cy2
 set ccx [expr {($cx1 + $cx2) / 2.0}]
 set ccy [expr {($cy1 + $cy2) / 2.0}]
 
+set xout [dict get $spine out]
+set yout [expr {$cy1 + 3.0}]
+paint_box metal5 [expr {$cx2 - 1.0}] [expr {$yout - 0.5}] [expr {$xout + 0.5}] [expr {$yout + 0.5}]
+pad via4 $xout $yout $via
+dict set spine_hi out $yout
+
 set xoz [dict get $spine oz]
-set yoz [expr {$cy1 + 3.0}]
-paint_box metal5 [expr {$cx2 - 1.0}] [expr {$yoz - 0.5}] [expr {$xoz + 0.5}] [expr {$yoz + 0.5}]
+set yoz $ccy
 pad via4 $xoz $yoz $via
+pad via5 $xoz $yoz 1.0
+paint_box metal6 [expr {$ccx - 1.0}] [expr {$yoz - 1.0}] [expr {$xoz + 1.0}] [expr {$yoz + 1.0}]
 dict set spine_hi oz $yoz
 
-set xout [dict get $spine out]
-set yout $ccy
-pad via4 $xout $yout $via
-pad via5 $xout $yout 1.0
-paint_box metal6 [expr {$ccx - 1.0}] [expr {$yout - 1.0}] [expr {$xout + 1.0}] [expr {$yout + 1.0}]
-dict set spine_hi out $yout
+# the shield covers the spine it guards
+lassign $spine_first guarded shield
+dict set spine_lo $shield [expr {min([dict get $spine_lo $shield], [dict get $spine_lo $guarded])}]
+dict set spine_hi $shield [expr {max([dict get $spine_hi $shield], [dict get $spine_hi $guarded])}]
 
 dict for {net x} $spine {
     set lo [dict get $spine_lo $net]

@@ -35,7 +35,7 @@ release returns at the crossing. The blocks are listed below, one file each.
 | block | file | what it is |
 |---|---|---|
 | etal_bias | ip/etal_bias.spice | Vgs/R self-biased reference on rppd, start-up that turns off |
-| etal_buf | ip/etal_buf.spice, layout/etal_buf.tcl | two-stage Miller buffer, complementary pairs, current switches on replica Vgs stacks, 1:3 mirrors; drawn (170.7 x 365.0 um) |
+| etal_buf | ip/etal_buf.spice, layout/etal_buf.tcl | two-stage Miller buffer, complementary pairs, current switches on replica Vgs stacks, 1:3 mirrors; drawn (170.7 x 365.7 um) |
 | etal_smp | ip/etal_smp.spice | CMOS transmission gate onto a 4 pF cap_cmim |
 | etal_ramp | ip/etal_ramp.spice | cascoded PMOS source with a 4-bit ratio trim onto 20 pF, reset, balance and ramp switches |
 | etal_cmp | ip/etal_cmp.spice | two-stage continuous-time comparator, NMOS and PMOS input pairs |
