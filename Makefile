@@ -26,26 +26,32 @@ signoff: all
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/etal_buf.gds
+layout: build/layout/etal_buf.gds build/layout/etal_cmp.gds
 
-build/layout/etal_buf.gds: layout/etal_buf.tcl layout/gds_fixup.py
-	mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/etal_buf_raw.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/etal_buf.tcl > magic.log 2>&1 \
+# one Magic batch a block, in a folder of its own so that the two never share a cell
+build/layout/%.gds: layout/%.tcl layout/gds_fixup.py
+	mkdir -p build/layout/$*
+	rm -f build/layout/$*/*.mag build/layout/$*/$*_raw.gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
-	grep -q "^etal_buf: " build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/gds_fixup.py build/layout/etal_buf_raw.gds $@
+	grep -q "^$*: " build/layout/$*/magic.log || { tail -20 build/layout/$*/magic.log; exit 1; }
+	$(PYTHON) layout/gds_fixup.py build/layout/$*/$*_raw.gds $@
 
-# the channel's view of the drawn buffer: Magic's extraction (signoff extract) with the layout's
+# the channel's view of the drawn blocks: Magic's extraction (signoff extract) with the layout's
 # parallel units merged into one device each (layout/merge_units.py, doc/failures/406)
-extract: build/extracted/etal_buf_merged.spice
+extract: build/extracted/etal_buf_merged.spice build/extracted/etal_cmp_merged.spice
 
 build/extracted/etal_buf_merged.spice: build/layout/etal_buf.gds layout/merge_units.py ip/etal_buf.spice
 	signoff extract signoff/etal_buf.toml etal_buf
 	$(PYTHON) layout/merge_units.py build/extracted/etal_buf.spice $@
 
+build/extracted/etal_cmp_merged.spice: build/layout/etal_cmp.gds layout/merge_units.py ip/etal_cmp.spice
+	signoff extract signoff/etal_cmp.toml etal_cmp
+	$(PYTHON) layout/merge_units.py build/extracted/etal_cmp.spice $@
+
 layout-rules: layout
 	$(PYTHON) -m etal.layout_rules build/layout/etal_buf.gds
+	$(PYTHON) -m etal.layout_rules build/layout/etal_cmp.gds
 
 conv: all
 	signoff sim signoff/etal.toml conv --corner typ --samples 0

@@ -1,7 +1,7 @@
 #-------------------------------------------------------------------------------
 # etal_buf.tcl   ETAL input buffer layout, Magic device generators
 #-------------------------------------------------------------------------------
-# Run in build/layout (make layout); writes etal_buf_raw.gds for layout/gds_fixup.py.
+# Run in build/layout/etal_buf (make layout); writes etal_buf_raw.gds for layout/gds_fixup.py.
 # Each transistor is a set of single-finger units, each in the generator's guard ring; units
 # of one well abut so that their rings merge. Drains and sources drop on Metal2 to the channel
 # under their row, gates rise to the channel above; a channel holds one Metal3 track a net,
