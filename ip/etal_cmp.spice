@@ -90,16 +90,6 @@ XMN11 out y vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=
 * (doc/failures/302)
 XCDP vcp vdda cap_cmim w=25u l=25u
 XCDN vcn vssa cap_cmim w=25u l=25u
-
-* estimated wire loads and storage bottom plates (0.3 pF plate: about 9 fF), until drawn
-C_w_o2 o2 vssa 5f
-C_w_out out vssa 5f
-C_bp_o1 o1 vssa 9f
-C_bp_o2 o2 vssa 9f
-C_bp_x x vssa 9f
-C_w_a1 a1 vssa 5f
-C_w_a2 a2 vssa 5f
-C_w_x3 x3 vssa 5f
 .ends etal_cmp
 
 * hv inverter, 1/0.45 and 2/0.45
