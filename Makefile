@@ -22,6 +22,7 @@ tb-check:
 
 signoff: all
 	signoff run signoff/etal_buf.toml
+	signoff run signoff/etal_cmp.toml
 	signoff run signoff/etal.toml
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

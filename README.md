@@ -38,7 +38,7 @@ release returns at the crossing. The blocks are listed below, one file each.
 | etal_buf | ip/etal_buf.spice, layout/etal_buf.tcl | two-stage Miller buffer, complementary pairs, current switches on replica Vgs stacks, 1:3 mirrors; drawn (170.7 x 365.7 um) |
 | etal_smp | ip/etal_smp.spice | CMOS transmission gate onto a 4 pF cap_cmim |
 | etal_ramp | ip/etal_ramp.spice | cascoded PMOS source with a 4-bit ratio trim onto 20 pF, reset, balance and ramp switches |
-| etal_cmp | ip/etal_cmp.spice | two-stage continuous-time comparator, NMOS and PMOS input pairs |
+| etal_cmp | ip/etal_cmp.spice, layout/etal_cmp.tcl | continuous-time comparator, NMOS and PMOS input pairs, auto-zeroed after stages 1 and 2 while the ramp is held; drawn (61.8 x 308.2 um) |
 | etal_lsu, etal_lsd | ip/etal_lsu.spice, ip/etal_lsd.spice | level shifters 1.2 V to 3.3 V (true and complement) and back |
 | etal_tmux | ip/etal_tmux.spice | input selector and the rppd test divider with matched switches |
 | etal_adc | ip/etal_adc.spice | the analog top (not a leaf) |
@@ -104,15 +104,16 @@ V, test mode and VDDA/2):
 
     make conv
 
-Pass the tests (what CI runs: the Python tests, the controller's self-check, the buffer's layout
-and its rule check, then `signoff run` of signoff/etal_buf.toml and signoff/etal.toml):
+Pass the tests (what CI runs: the Python tests, the controller's self-check, the buffer's and
+the comparator's layouts and their rule check, then `signoff run` of signoff/etal_buf.toml,
+signoff/etal_cmp.toml and signoff/etal.toml):
 
     make test
 
 Other targets are `make` (every build: controller for d_cosim, its benches, the gate netlist,
-the routed controller, the buffer's GDS and extraction), `make layout`, `make extract`, `make
-flow`, `make model`, `make crossings` (the short benches at the crossings of the corners,
-outside CI) and `make signoff`.
+the routed controller, the buffer's and the comparator's GDS and extractions), `make layout`,
+`make extract`, `make flow`, `make model`, `make crossings` (the short benches at the crossings
+of the corners, outside CI) and `make signoff`.
 
 ## 5. CI time
 
@@ -156,7 +157,7 @@ The folders hold what follows.
 | tb/ | the controller's Icarus benches: self-check, logic bench around the model, reset test |
 | benches/ | ngspice decks and the command benches (Python that writes and runs decks) |
 | etal/ | the Python measurements, with their tests in etal/tests/ |
-| layout/ | the buffer's Magic script, its GDS fix-up and the merge of its extracted units |
+| layout/ | the buffer's and the comparator's Magic scripts, their GDS fix-up and the merge of their extracted units |
 | flow/ | the controller's synthesis for the power bench and its stock OpenROAD flow |
 | signoff/ | the configurations, the copied locked rows and the pending list |
 | tests/faults/ | the planted faults, one patch each |
