@@ -21,6 +21,10 @@ proc rep {n unit} {
 proc mos {dev type size d g s} {
     return [list $dev $type [lindex $size 0] [lindex $size 1] $d $g $s]
 }
+# the same unit mirrored, its drain on the right
+proc mos_flip {dev type size d g s} {
+    return [list $dev $type [lindex $size 0] [lindex $size 1] $d $g $s flip]
+}
 # a pair in checkerboard over two rows, dummies at both ends of each
 proc checker {a b dummy n} {
     set ra [list $dummy]
@@ -144,11 +148,12 @@ lappend rows [list [list n [list \
 
 # stage 3 and the output inverter: y and out in the channel below, x3 and y above; every
 # device on y side by side near the axis, since each fF on y costs stage 3's 5 uA about a
-# nanosecond of delay
+# nanosecond of delay. XMN9 and the first half of XMP10 are mirrored: the two halves' drains
+# face each other, and no drain on y faces another net's strip
 set u_ld {5 2}                               ;# halves of XMP10, quarters of XMP11
 lappend rows [list \
-    [list n [list [list 0 [list [mos XMN11 n {2 0.45} out y vssa] [mos XMN9 n {5 1} y x3 vssa]]]]] \
-    [list p [list [list 0 [concat [list [mos XMP10 p $u_ld y ib vdda] [mos XMP12 p {2 0.4} out y s1] \
+    [list n [list [list 0 [list [mos XMN11 n {2 0.45} out y vssa] [mos_flip XMN9 n {5 1} y x3 vssa]]]]] \
+    [list p [list [list 0 [concat [list [mos XMP12 p {2 0.4} out y s1] [mos_flip XMP10 p $u_ld y ib vdda] \
                                         [mos XMP10 p $u_ld y ib vdda]] \
                                   [rep 4 [mos XMP11 p $u_ld s1 ibo vdda]]]]]]]
 dict set align [expr {[llength $rows] - 1}] {XMN9 -2.5}
@@ -524,7 +529,7 @@ for {set r 0} {$r <= $nrows} {incr r} {
             set n 0
             set nunits [llength [lindex $group 1]]
             foreach u [lindex $group 1] {
-                lassign $u dev type w l d g s
+                lassign $u dev type w l d g s flip
                 if {$last ne ""} {
                     set x [expr {$x + [unit_gap $last $u] + ($n == 0 ? [lindex $group 0] : 0.0)}]
                 }
@@ -536,8 +541,10 @@ for {set r 0} {$r <= $nrows} {incr r} {
                 box [r2 [expr {$x - $ox}]]um [r2 [expr {$y0 - $oy}]]um [r2 [expr {$x - $ox}]]um [r2 [expr {$y0 - $oy}]]um
                 set at {}
                 foreach {t rel} $pterms {
-                    dict set at $t [list [expr {$x + [lindex $rel 0]}] [expr {$y0 + [lindex $rel 1]}]]
+                    set rx [expr {$flip eq "flip" ? $uw - [lindex $rel 0] : [lindex $rel 0]}]
+                    dict set at $t [list [expr {$x + $rx}] [expr {$y0 + [lindex $rel 1]}]]
                 }
+                if {$flip eq "flip" && ($type eq "r" || [narrow $u])} { error "$dev: only a MOS of 0.4 um or more flips" }
                 if {$type eq "r"} {
                     magic::gencell sg13g2::rppd $inst w $w l $l nx 1 bar 0 guard 0
                     lassign [dict get $at R1] x1 y1
@@ -556,6 +563,10 @@ for {set r 0} {$r <= $nrows} {incr r} {
                 } else {
                     set gen [expr {$type eq "n" ? "sg13g2::sg13_hv_nmos" : "sg13g2::sg13_hv_pmos"}]
                     magic::gencell $gen $inst w $w l $l nf 1 guard 0 topc 1 botc 1 viagate 0 viasrc 0 viadrn 0
+                    if {$flip eq "flip"} {
+                        select cell $inst
+                        sideways
+                    }
                     lassign [dict get $at D] dx dy
                     lassign [dict get $at S] sx sy
                     lassign [dict get $at G] gx gy

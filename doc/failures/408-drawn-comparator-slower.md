@@ -6,6 +6,7 @@ Cause: spines in alphabetical order at 0.6 um put o1 beside o2 and d2 beside x f
 (53 fF o1 to o2, 33 fF d2 to o2), and y ran over six channels (18 fF); stage 3 loses about
 1 ns a fF on y and 0.7 ns a fF on x3.
 Fix: rows in the signal's order, Metal4 jumpers in place of spines for nets within three
-channels, a free lane and 1.2 um beside o1, o2, d2, x and y, every device on y side by side.
-`signoff run signoff/etal_cmp.toml`: 55.6 / 53.5 / 59.4 ns at typ / slow / fast (limit 60).
+channels, a free lane and 1.2 um beside o1, o2, d2, x and y, every device on y side by side
+with their drains facing. `signoff run signoff/etal_cmp.toml`: 54.4 / 52.4 / 58.0 ns at typ /
+slow / fast (limit 60).
 Guard: the cmp_delay rows of signoff/etal_cmp.toml and signoff/etal.toml, extracted.
