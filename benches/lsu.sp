@@ -9,11 +9,13 @@ Vddd_u vddd_u 0 {vddd}
 Vdda_d vdda_d 0 {vdd}
 Vddd_d vddd_d 0 {vddd}
 Vddd_k vddd_k 0 {vddd}
-* etal_lsu: bench pulse -> kit buffer on VDDD -> shifter -> 50 fF on each output
+* etal_lsu: bench pulse -> kit buffer on VDDD -> shifter -> 100 fF on its true output, 50 fF
+* on its complement. rrst_h is the heaviest true output: etal_ramp's reset switch and first
+* long inverter, etal_cmp's S1 gates and its first long inverter, about 70 fF before wiring
 Vin_u pin 0 PULSE(0 {vddd} 100n 1n 1n 300n 800n)
 Xbuf lin pin vddd_k 0 sg13g2_buf_1
 Xlsu vdda_u vddd_u 0 lin out outb etal_lsu
-Cl_out out 0 50f
+Cl_out out 0 100f
 Cl_outb outb 0 50f
 * etal_lsd: comparator-like edges (5 ns), then a slow ramp through mid-rail, into a flop's D
 Vin_d din 0 PWL(0 0 150n 0 155n {vdd} 450n {vdd} 455n 0 1000n 0 3000n {vdd} 3200n {vdd})

@@ -128,7 +128,7 @@ set u_p8 {2 1}                               ;# halves of XMP8/XMP9 w=4u l=1u
 set u_m7 {1.5 1}                             ;# halves of XMN7/XMN8 w=3u l=1u
 set q8 [mos XMP8 p $u_p8 d2 a2 t2]
 set q9 [mos XMP9 p $u_p8 x  a1 t2]
-set q7 [mos XMP7 p {5 2} t2 ib vdda]         ;# quarters of XMP7 w=20u l=2u
+set q7 [mos XMP7 p {7 2} t2 ib vdda]         ;# quarters of XMP7 w=28u l=2u
 set n7 [mos XMN7 n $u_m7 d2 d2 vssa]
 set n8 [mos XMN8 n $u_m7 x  d2 vssa]
 lappend rows [list \
