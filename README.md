@@ -29,8 +29,11 @@ The diagram shows the signal path from the input pin to the controller.
 One conversion is a frame of 1280 clocks (100 us): 200 clocks of tracking, 16 of hold, 20 of
 ramp lead, 1024 of counting and 20 of ramp reset. The code is the count at the first
 synchronised sample with cmp = 1. While the ramp is held in reset the comparator's ramp input
-sits on the buffer output (pre-balance), so every gate charge that it moves at the ramp's
-release returns at the crossing. The blocks are listed below, one file each.
+sits on the buffer output, and the comparator is auto-zeroed there: it stores its own offset and
+the difference between the buffer's output and the held value, so the channel converts the
+buffer's output at the instant the second storage switch opens (early in clock 216), and every
+gate charge that the ramp input moves at the release returns at the crossing. The blocks are
+listed below, one file each.
 
 | block | file | what it is |
 |---|---|---|

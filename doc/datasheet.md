@@ -7,16 +7,17 @@ built in IHP SG13G2. The analog part runs on sg13_hv devices from VDDA (3.0 to 3
 controller is synthesisable SystemVerilog on sg13g2_stdcell at VDDD (1.08 to 1.32 V). The input
 buffer is a two-stage rail-to-rail amplifier in unity gain whose input-stage gm is regulated by
 current switches and 1:3 mirrors, so that a pair working alone near a rail carries four times
-its tail current. The held input and a trimmed ramp on 20 pF meet in a pre-balanced
-continuous-time comparator, and the controller counts clocks until they cross. A test pin
+its tail current. The held input and a trimmed ramp on 20 pF meet in a continuous-time
+comparator that is auto-zeroed while it is balanced, and the controller counts clocks until
+they cross. A test pin
 switches the buffer input to an on-chip divider at VDDA/2, so a production tester checks the
 channel from digital pins alone.
 
 Every figure in this datasheet comes from the whole CI run of 2026-12-25 19:10 (`.ci/run` in a
 fresh clone of commit ed355e7, with an empty HOME), unless it names another run. In that run the
-buffer was simulated from its drawn layout (extracted, capacitance only), the other analog
-blocks from their schematics with junction areas and estimated wire loads, the controller as RTL
-through d_cosim, and the system linearity on the real-number model.
+buffer and the comparator were simulated from their drawn layouts (extracted, capacitance only),
+the other analog blocks from their schematics with junction areas and estimated wire loads, the
+controller as RTL through d_cosim, and the system linearity on the real-number model.
 
 ## 2. Ports
 
@@ -61,13 +62,19 @@ table gives.
 
 | clocks | smp | rrst | counter | what happens |
 |---|---|---|---|---|
-| 0 to 199 | 1 | 1 | held | the buffer tracks the input onto C_H; the comparator is balanced on the buffer; tst and trim are taken at clock 0 |
-| 200 to 215 | 0 | 1 | held | hold; the sampler's pedestal settles |
-| 216 to 235 | 0 | 0 | held | the ramp runs from about 0.05 V (lead) |
+| 0 to 199 | 1 | 1 | held | the buffer tracks the input onto C_H; the comparator is balanced on the buffer and auto-zeroed; tst and trim are taken at clock 0 |
+| 200 to 215 | 0 | 1 | held | hold; the sampler's pedestal settles; the comparator goes on zeroing with its ramp input on the buffer |
+| 216 to 235 | 0 | 0 | held | rrst falls: the comparator's first storage switch opens at once, its second 143 to 197 ns later, the balance switch 90 to 119 ns after that, then the ramp runs from about 0.05 V (lead) |
 | 236 to 1259 | 0 | 0 | count 0 to 1023 | the code is the count at the first synchronised sample of cmp = 1 |
 | 1260 to 1279 | 0 | 1 | held | code and eoc update at clock 1260; C_R is reset |
 
-cmp already 1 at count 0 gives code 0, and no cmp = 1 by the end of clock 1259 gives code 1023.
+The value converted is the buffer's output at the instant the comparator's second storage
+switch opens, early in clock 216: the comparator stores its own offset and the difference
+between the buffer's output and the held value there, so the sampler's pedestal leaves the
+conversion, and the held value sets only the comparator's common mode. While it is zeroing
+(from clock 1260 to the start of clock 216) cmp reads 1, which the controller ignores until
+clock 236. cmp already 1 at count 0 gives code 0, and no cmp = 1 by the end of clock 1259 gives
+code 1023.
 The ideal code of an input v is (v - 0.05 V) / 2.490 mV, so 1.3 V is code 502. The comparator's
 delay, the level shifters and the two-flop synchroniser add a few counts, which fall in the
 offset. After rst_n rises, the reset synchroniser holds the controller for two more rising
