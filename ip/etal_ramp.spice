@@ -14,7 +14,8 @@ XMM0  nd   gm0  vdda vdda sg13_hv_pmos w=3u   l=4u ng=1  as=1.0p  ad=1.0p  ps=6.
 XMM1  nd   gm1  vdda vdda sg13_hv_pmos w=6u   l=4u ng=2  as=1.0p  ad=1.0p  ps=9.7u pd=9.7u
 XMM2  nd   gm2  vdda vdda sg13_hv_pmos w=12u  l=4u ng=4  as=2.0p  ad=2.0p  ps=19u  pd=19u
 XMM3  nd   gm3  vdda vdda sg13_hv_pmos w=24u  l=4u ng=8  as=4.1p  ad=4.1p  ps=37u  pd=37u
-XMDC  ib   g2   nd   vdda sg13_hv_pmos w=86u  l=1u ng=43 as=14.6p ad=14.6p ps=130u pd=130u
+* XMDC in its own n-well on nd, as XMOC on nx, so that nd and nx match
+XMDC  ib   g2   nd   nd   sg13_hv_pmos w=86u  l=1u ng=43 as=14.6p ad=14.6p ps=130u pd=130u
 
 * output: unit 2u/4u, 71 um at code 0; L = 4 um for matching and low 1/f. The odd 1 um
 * finger puts the range's centre 1.4 % lower, between the crossings' ends
@@ -25,15 +26,19 @@ XMT1  nx   gt1  vdda vdda sg13_hv_pmos w=4u   l=4u ng=2  as=0.68p ad=0.68p ps=5.
 XMT2  nx   gt2  vdda vdda sg13_hv_pmos w=8u   l=4u ng=4  as=1.4p  ad=1.4p  ps=10.7u pd=10.7u
 XMT3  nx   gt3  vdda vdda sg13_hv_pmos w=16u  l=4u ng=8  as=2.7p  ad=2.7p  ps=21u  pd=21u
 * output cascode, 48 um: at 0.97 uA the density of the old 40 um at 0.81 uA, so the ramp
-* stays straight to vdda - 0.27 V
-XMOC  cr   g2   nx   vdda sg13_hv_pmos w=48u  l=1u ng=24 as=8.2p  ad=8.2p  ps=73u  pd=73u
+* stays straight to vdda - 0.27 V. Its own n-well sits on nx: the impact-ionisation current
+* of its drain (3.4 V at fast with cr at 0 V) then returns through nx, where on vdda it added
+* to C_R's charge and bent the crossing time at the bottom of the range (failure 203)
+XMOC  cr   g2   nx   nx   sg13_hv_pmos w=48u  l=1u ng=24 as=8.2p  ad=8.2p  ps=73u  pd=73u
 
-* cascode bias g2: two copies of the master current into the diode MBD, which sits 0.15 V
-* above ib's drop. MBP1 is the master at code 7, so g2 follows the master's density
+* cascode bias g2: two copies of the master current into the diode MBD, which sits 0.12 to
+* 0.15 V above ib's drop. MBP1 is the master at code 7, so g2 follows the master's density.
+* MBD is 15 um: with the cascodes' body effect gone, 10 um left XMOC short of saturation at
+* 2.73 V at slow
 XMBN1 nb1  nb1  vssa vssa sg13_hv_nmos w=2u   l=4u ng=1  as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XMBP1 nb1  ib   vdda vdda sg13_hv_pmos w=129u l=4u ng=43 as=21.9p ad=21.9p ps=195u pd=195u
 XMBN2 g2   nb1  vssa vssa sg13_hv_nmos w=4u   l=4u ng=2  as=0.68p ad=0.68p ps=5.4u pd=5.4u
-XMBD  g2   g2   vdda vdda sg13_hv_pmos w=10u  l=2u ng=2  as=1.7p  ad=1.0p  ps=11.8u pd=5.4u
+XMBD  g2   g2   vdda vdda sg13_hv_pmos w=15u  l=2u ng=3  as=2.7p  ad=2.7p  ps=17.2u pd=17.2u
 
 * trim gates: bit on puts the output unit's gate on ib and the master unit's on vdda
 Xinv0 vdda vssa trim_h0 tb0 etal_ramp_inv
