@@ -5,9 +5,6 @@
 from __future__ import annotations
 
 import concurrent.futures as cf
-import fcntl
-import hashlib
-import json
 import math
 import os
 import sys
@@ -60,44 +57,11 @@ meas tran v_end find v(xadc.vramp) at={t_stop - 1e-7:.6g}
 """
 
 
-def shared_run(folder: str, deck_name: str, deck: str, may_fail: tuple[str, ...] = ()) -> dict:
-    """run_ngspice, once a sign-off run for a given deck: a ramp run that another bench or
-    corner of the same run has made (conv, drift, noise, power and trim all search the trim,
-    often on the same header) is read from the run's cache, trim_cache/ beside spec/, which
-    signoff empties with the run. The key is the deck with the cell netlist's path taken out,
-    and the text of the cell netlist and of ip/etal_adc.spice, all without comment lines. A
-    lock on the key makes a second bench wait for the first rather than run the same deck
-    beside it."""
-    netlist = env("SIGNOFF_NETLIST")
-    text = "\n".join(ln for ln in deck.replace(netlist, "@NETLIST@").splitlines()
-                     if not ln.lstrip().startswith("*"))
-    digest = hashlib.sha256(text.encode())
-    for path in (netlist, os.path.join(ROOT, "ip", "etal_adc.spice")):
-        with open(path) as fh:
-            digest.update("\n".join(ln for ln in fh.read().splitlines()
-                                    if not ln.lstrip().startswith("*")).encode())
-    cache = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
-        os.path.abspath(env("SIGNOFF_DIR"))))), "trim_cache")
-    os.makedirs(cache, exist_ok=True)
-    entry = os.path.join(cache, digest.hexdigest()[:32] + ".json")
-    with open(entry + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.exists(entry):
-            with open(entry) as fh:
-                done = json.load(fh)
-            print(f"# {deck_name} in {folder}: the same deck ran in {done['folder']}")
-            return done["vals"]
-        vals = run_ngspice(folder, deck_name, deck, may_fail=may_fail)
-        with open(entry, "w") as fh:
-            json.dump({"folder": folder, "vals": vals}, fh)
-    return vals
-
-
 def ramp_clocks(folder: str, header: str, trim: int, window: int = TRIM_LIMIT_CLOCKS + 60) -> float:
     """Clocks from the release to the ramp reaching 2.6 V at a trim code (inf: not within a
     run of `window` clocks after the release)."""
-    vals = shared_run(os.path.join(folder, f"trim_{trim:02d}"), "trim.sp",
-                      trim_deck(header, trim, window), may_fail=("t_top",))
+    vals = run_ngspice(os.path.join(folder, f"trim_{trim:02d}"), "trim.sp",
+                       trim_deck(header, trim, window), may_fail=("t_top",))
     t_rel = need(vals, "t_rel", f"trim {trim}")
     if "t_top" not in vals:
         need(vals, "v_end", f"trim {trim}")       # the run reached its end: the ramp is short
