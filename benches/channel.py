@@ -187,6 +187,26 @@ def startup_steps(t_end: float = 6e-6, step: float = 10e-9) -> str:
     return breakpoint_source("bst", [k * step for k in range(n + 1)])
 
 
+STEP_HOLD_HZ = 7e6         # at reltol 1e-4 (gear) the sine's own error allows 5.6 to 9.9 ns
+
+
+def startup_hold(t_end: float = 3e-6) -> str:
+    """A source of no consequence, a 10 mV sine of 7 MHz into 1 kOhm and 1 pF that stops (at
+    a zero) at t_end, whose truncation error holds ngspice's time step to 10 ns or less while
+    the supplies rise and the bias starts, without breakpoints; the ceiling of the tran line
+    applies after t_end. It does what startup_steps does against the stalls of
+    doc/failures/202 and 502 (at 1.42 and 2.04 us) at about 0.4 of the time points: a PWL
+    corner cuts the next step to a tenth of its spacing and resets the integration order, so
+    corners every 10 ns cost four points every 10 ns. t_end must hold a whole number of
+    periods."""
+    periods = t_end * STEP_HOLD_HZ
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise BenchError(f"startup_hold: {t_end:g} s is not a whole number of periods")
+    return (f"Bst bst 0 V = 0.01*sin(2*pi*{STEP_HOLD_HZ:g}*min(time, {t_end:g}))\n"
+            "Rst bst bstc 1k\n"
+            "Cst bstc 0 1p\n")
+
+
 def controller(lib: str, tst: int, trim: int, clock_file: str | None = None) -> str:
     """etal_ctrl through d_cosim, its bench inputs, and the kit buffers on its outputs. The
     clock is a bench pulse through an adc_bridge, or, with clock_file, a d_source of the same

@@ -7,6 +7,7 @@ from __future__ import annotations
 import concurrent.futures as cf
 import math
 import os
+import re
 import sys
 
 ROOT = os.getcwd()
@@ -15,7 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from channel import (CMP_LOAD, T_CLK, T0, BenchError, adc_instance, build_controller,  # noqa: E402
                      controller, edge_breakpoints, env, header_text, includes, kit_drivers,
-                     need, run_ngspice, startup_steps, supplies, trim_sources, write_clock)
+                     need, run_ngspice, startup_hold, supplies, trim_sources, write_clock)
 from etal import linearity  # noqa: E402
 
 WORKERS = int(os.environ.get("ETAL_WORKERS", "5"))
@@ -43,10 +44,13 @@ Vtst ptst 0 0
 {trim_sources(trim)}
 {kit_drivers(("psmp", "prrst", "ptst", "ptr3", "ptr2", "ptr1", "ptr0"))}
 {CMP_LOAD}
-{startup_steps()}.save v(rrst) v(xadc.vramp) v(vddd)
+{startup_hold()}.save v(rrst) v(xadc.vramp) v(vddd)
 .control
 set num_threads=1
-tran 10n {t_stop:.6g} 0 20n uic
+* the run stops at the first point past {V_TOP} V; one that never gets there runs to the end
+stop when v(xadc.vramp) > {V_TOP} when time > {T_REL}
+* 100 ns step ceiling on the ramp: the release to {V_TOP} V moves under 0.2 ns against 20 ns
+tran 10n {t_stop:.6g} 0 100n uic
 meas tran vddd_v find v(vddd) at=10u
 let hd = vddd_v/2
 meas tran t_rel when v(rrst)=hd fall=1
@@ -61,7 +65,7 @@ def ramp_clocks(folder: str, header: str, trim: int, window: int = TRIM_LIMIT_CL
     """Clocks from the release to the ramp reaching 2.6 V at a trim code (inf: not within a
     run of `window` clocks after the release)."""
     vals = run_ngspice(os.path.join(folder, f"trim_{trim:02d}"), "trim.sp",
-                       trim_deck(header, trim, window), may_fail=("t_top",))
+                       trim_deck(header, trim, window), may_fail=("t_top", "v_end"))
     t_rel = need(vals, "t_rel", f"trim {trim}")
     if "t_top" not in vals:
         need(vals, "v_end", f"trim {trim}")       # the run reached its end: the ramp is short
@@ -116,17 +120,31 @@ def trim_walk(folder: str, header: str, start: int,
 
 TRIM_STEP = 1.0485           # the trim's nominal step, for the walk's first guess only
 
+# where a walk starts: the code that the corner's transistors and passives have searched
+# (typical 7, slow 11, fast 4). A wrong start costs ramp runs, never the code: the walk finds
+# the lowest code that reaches whatever the start
+LIKELY_CODE = {("tt", "typ"): 7, ("ss", "wcs"): 11, ("ff", "bcs"): 4}
+_LIB = re.compile(r"(?m)^\.lib\s+\S*corner(MOShv|RES)\.lib\s+(mos|res)_([a-z]+)")
+
+
+def likely_code(header: str) -> int:
+    """The first code of a trim walk for the header's corner: LIKELY_CODE by its HV MOS and
+    rppd libraries (a mismatch library counts as its corner's), else code 7, the middle."""
+    libs = {kind: name for kind, _, name in _LIB.findall(header)}
+    return LIKELY_CODE.get((libs.get("MOShv"), libs.get("RES")), 7)
+
 
 def trim_find(folder: str, header: str) -> tuple[int, dict[int, float]]:
-    """trim_search's code in fewer ramp runs: a ramp at code 7, then a walk from the code its
-    clocks predict at steps of 4.85 % (two or three runs when the guess is right, against
-    four or five), or the binary search when code 7 does not reach 2.6 V within its run."""
-    seen = {7: ramp_clocks(folder, header, 7)}
-    if not math.isfinite(seen[7]):
+    """trim_search's code in fewer ramp runs: a ramp at the corner's likely code, then a walk
+    from the code its clocks predict at steps of 4.85 % (two runs when the guess is right,
+    against four or five), or the binary search when that code does not reach 2.6 V within its
+    run."""
+    first = likely_code(header)
+    seen = {first: ramp_clocks(folder, header, first)}
+    if not math.isfinite(seen[first]):
         return trim_search(folder, header, seen)
-    start = 7 + math.ceil(math.log(seen[7] / TRIM_LIMIT_CLOCKS) / math.log(TRIM_STEP))
+    start = first + math.ceil(math.log(seen[first] / TRIM_LIMIT_CLOCKS) / math.log(TRIM_STEP))
     return trim_walk(folder, header, min(max(start, 0), 15), seen)
-
 
 
 def trim_required(folder: str, header: str) -> tuple[int, dict[int, float]]:
@@ -141,6 +159,10 @@ def trim_required(folder: str, header: str) -> tuple[int, dict[int, float]]:
 
 # ---- frames -----------------------------------------------------------------------------------
 
+# the frames' step ceiling after the start-up: against 20 ns, 50 ns moved the crossings of
+# the typical frames by under 0.001 clock with the same codes
+FRAME_CEILING = "50n"
+
 def frame_deck(header: str, ctrl_lib: str, trim: int, vin: str, tst: int, label: str,
                clock_file: str) -> str:
     t_code = T0 + 1262 * T_CLK
@@ -153,11 +175,11 @@ def frame_deck(header: str, ctrl_lib: str, trim: int, vin: str, tst: int, label:
 {includes(ROOT)}
 {adc_instance()}{supplies()}
 Vin vin_s 0 pwl(0 0 1u {vin})
-{controller(ctrl_lib, tst, trim, clock_file)}{edge_breakpoints(t_stop)}
-.save v(code) v(xadc.cmp_h) v(xadc.bin) v(xadc.vhold) v(vdda) v(vin) v(rrst) v(smp) v(vddd)
+{controller(ctrl_lib, tst, trim, clock_file)}{edge_breakpoints(t_stop)}{startup_hold()}.save v(code) v(xadc.cmp_h) v(xadc.bin) v(xadc.vhold) v(vdda) v(vin) v(rrst) v(smp) v(vddd)
 .control
 set num_threads=1
-tran 20n {t_stop:.6g} 0 20n uic
+* {FRAME_CEILING} step ceiling after the start-up (doc/failures/701 for the frame's edges)
+tran 20n {t_stop:.6g} 0 {FRAME_CEILING} uic
 meas tran vdda_v find v(vdda) at={t_trk:.6g}
 meas tran vddd_v find v(vddd) at={t_trk:.6g}
 let hd = vddd_v/2
@@ -217,11 +239,10 @@ def sequence_deck(header: str, ctrl_lib: str, trim: int, clock_file: str) -> str
 {includes(ROOT)}
 {adc_instance()}{supplies(vdda_late=VDDA_LATE)}
 Vin vin_s 0 pwl(0 0 {VDDA_LATE:.6g} 0 {VDDA_LATE + 1e-6:.6g} {V_FULL} {t_step:.6g} {V_FULL} {t_step + 1e-7:.6g} 1.3)
-{controller(ctrl_lib, 0, trim, clock_file)}{edge_breakpoints(t_stop)}
-.save v(code) v(eoc) v(vdda) v(vddd)
+{controller(ctrl_lib, 0, trim, clock_file)}{edge_breakpoints(t_stop)}{startup_hold()}.save v(code) v(eoc) v(vdda) v(vddd)
 .control
 set num_threads=1
-tran 20n {t_stop:.6g} 0 20n uic
+tran 20n {t_stop:.6g} 0 {FRAME_CEILING} uic
 meas tran eoc_frame1 max v(eoc) from={T0:.6g} to={t_end1:.6g}
 meas tran code_frame1 find v(code) at={T0 + 1262 * T_CLK:.6g}
 meas tran eoc_frame2 find v(eoc) at={t_eoc2:.6g}
