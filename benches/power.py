@@ -16,8 +16,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from channel import (RESET_SYNC, T0, T_CLK, BenchError, adc_instance, build_controller, controller,  # noqa: E402
-                     env, header_text, includes, need, run_ngspice, stdcells, supplies,
-                     trim_bits)
+                     edge_breakpoints, env, header_text, includes, need, run_ngspice,
+                     startup_hold, stdcells, supplies, trim_bits, write_clock)
 from flow.v2spice import convert, kit_ports  # noqa: E402
 
 WORKERS = int(os.environ.get("ETAL_WORKERS", "3"))
@@ -53,9 +53,9 @@ def build_gates(folder: str) -> str:
 # ---- analog frames ----------------------------------------------------------------------------
 
 
-def controller_off_rail(lib: str) -> str:
+def controller_off_rail(lib: str, clock_file: str) -> str:
     """channel.controller() with its kit stand-ins moved from vddd to the uncounted vddd_x."""
-    text = controller(lib, 0, TRIM)
+    text = controller(lib, 0, TRIM, clock_file)
     text, n_buf = re.subn(r"(?m)^(Xb\d \S+ \S+) vddd 0 sg13g2_buf_1$", r"\1 vddd_x 0 sg13g2_buf_1",
                           text)
     text, n_inv = re.subn(r"(?m)^Xlcmp ncmp cmp vddd 0 sg13g2_inv_1$",
@@ -66,20 +66,23 @@ def controller_off_rail(lib: str) -> str:
     return text + "Vddd_x vddd_x 0 pwl(0 0 1u {vddd})\n"
 
 
-def analog_deck(header: str, lib: str, v: float) -> str:
+def analog_deck(header: str, lib: str, v: float, clock_file: str) -> str:
     t1 = T0 + 200 * T_CLK
     t2 = t1 + FRAME * T_CLK
+    t_stop = t2 + 0.1e-6
     t_code = T0 + 1262 * T_CLK
+    write_clock(clock_file, t_stop)
     return f"""etal power: analog frame, input {v:.1f} V, trim {TRIM}
 {header}
 {includes(ROOT)}
 {adc_instance()}{supplies()}
 Vin vin_s 0 pwl(0 0 1u {v:g})
-{controller_off_rail(lib)}
-.save i(Vdda) i(Vddd) v(code) v(vdda) v(xadc.smp_h)
+{controller_off_rail(lib, clock_file)}{edge_breakpoints(t_stop)}{startup_hold()}.save i(Vdda) i(Vddd) v(code) v(vdda) v(xadc.smp_h)
 .control
 set num_threads=1
-tran 10n {t2 + 0.1e-6:.6g} 0 20n uic
+* the clock from an event list and breakpoints at the controller's edges, as in conv's frames
+* (a pulse clock's four breakpoints a clock set the step), 50 ns ceiling after the start-up
+tran 10n {t_stop:.6g} 0 50n uic
 * one frame period: clock 200 of frame 1 (smp falls) to clock 200 of frame 2
 meas tran ia avg i(Vdda) from={t1:.6g} to={t2:.6g}
 meas tran id avg i(Vddd) from={t1:.6g} to={t2:.6g}
@@ -95,7 +98,10 @@ meas tran t_smp3 when v(xadc.smp_h)=1.5 rise=2 from={t1:.6g}
 
 def run_analog(folder: str, header: str, lib: str, v: float) -> dict:
     name = f"frame_{v:.1f}V"
-    vals = run_ngspice(os.path.join(folder, name), "power.sp", analog_deck(header, lib, v),
+    run_dir = os.path.join(folder, name)
+    os.makedirs(run_dir, exist_ok=True)
+    vals = run_ngspice(run_dir, "power.sp",
+                       analog_deck(header, lib, v, os.path.join(run_dir, "clock.txt")),
                        may_fail=("t_smp3",))
     for k in ("ia", "id", "code", "vdda_v", "t_smp2"):
         need(vals, k, name)
