@@ -99,6 +99,20 @@ def includes(root: str, netlist: str | None = None) -> str:
             f".include {stdcells()}\n")
 
 
+def probe_top(root: str) -> str:
+    """ip/etal_adc.spice as etal_adc_probe: the same top with a 0 V source, Vprobe, in the
+    comparator's ramp input lead (i(v.xadc.vprobe) is the current into the comparator's inp)."""
+    with open(os.path.join(root, "ip", "etal_adc.spice")) as fh:
+        text = fh.read()
+    text, n_sub = re.subn(r"(?m)^\.subckt etal_adc ", ".subckt etal_adc_probe ", text)
+    text, n_end = re.subn(r"(?m)^\.ends etal_adc\b.*$",
+                          "Vprobe vramp vramp_cmp 0\n.ends etal_adc_probe", text)
+    text, n_cmp = re.subn(r"(?m)^(Xcmp\s+\S+\s+\S+\s+)vramp\b", r"\1vramp_cmp", text)
+    if (n_sub, n_end, n_cmp) != (1, 1, 1):
+        raise BenchError("ip/etal_adc.spice: no single etal_adc subcircuit with an Xcmp on vramp")
+    return text
+
+
 def adc_instance() -> str:
     return "Xadc vdda 0 vddd vin smp rrst tst t3 t2 t1 t0 cmp etal_adc\n"
 

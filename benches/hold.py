@@ -12,42 +12,49 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from channel import (CMP_LOAD, T_CLK, BenchError, adc_instance, env, header_text,  # noqa: E402
-                     includes, kit_drivers, need, run_ngspice, supplies, trim_sources)
+from channel import (CMP_LOAD, T_CLK, BenchError, env, header_text, kit_drivers,  # noqa: E402
+                     need, probe_top, run_ngspice, startup_hold, stdcells, supplies,
+                     trim_sources)
+import conv  # noqa: E402
 from etal import hold  # noqa: E402
 
 WORKERS = int(os.environ.get("ETAL_WORKERS", "3"))
 LEVELS = [round(0.1 * i, 1) for i in range(1, 26)]
-TRIM = 7                      # the typical corner's searched code, 32.1 mV/us
 T_SMP = 18e-6                 # smp falls: 17 us of tracking after the supplies are up
 T_REL = T_SMP + 16 * T_CLK    # rrst falls 16 clocks later, as at clock 216 of a frame
 T_MAX = T_REL + 160e-6        # no crossing by then (half the nominal slope at 2.5 V): fail
 
 
-def level_deck(header: str, vdd: float, v: float) -> str:
+def level_deck(header: str, vdd: float, v: float, trim: int) -> str:
     t_from = T_REL + 0.2e-6     # the ramp side has left bout (break before make) by then
+    t_pre = T_REL - 0.3e-6      # balanced, before the release: the reference of the moves
     return f"""etal hold: one level, {v:.2f} V
 {header}
-{includes(ROOT)}
-{adc_instance()}{supplies()}
+.include {env("SIGNOFF_NETLIST")}
+.include {stdcells()}
+{probe_top(ROOT)}
+Xadc vdda 0 vddd vin smp rrst tst t3 t2 t1 t0 cmp etal_adc_probe
+{supplies()}
 Vin vin_s 0 pwl(0 0 1u {v:.4f})
-* -- bench controls through kit buffers on VDDD (5 ns edges): track, hold, release; trim {TRIM}
+* -- bench controls through kit buffers on VDDD (5 ns edges): track, hold, release; trim {trim}
 Vsmp psmp 0 PWL(0 0 1u {{vddd}} {T_SMP:.6g} {{vddd}} {T_SMP + 5e-9:.6g} 0)
 Vrrst prrst 0 PWL(0 0 1u {{vddd}} {T_REL:.6g} {{vddd}} {T_REL + 5e-9:.6g} 0)
 Vtst ptst 0 0
-{trim_sources(TRIM)}
+{trim_sources(trim)}
 {kit_drivers(("psmp", "prrst", "ptst", "ptr3", "ptr2", "ptr1", "ptr0"))}
 * -- the synchroniser flop's input on etal_lsd's output, as in use
 {CMP_LOAD}
-.save v(vdda) v(xadc.smp_h) v(xadc.smp_hb) v(xadc.bout) v(xadc.rrst_h) v(xadc.vhold)
-+ v(xadc.vramp) v(xadc.cmp_h)
+{startup_hold()}.save v(vdda) v(xadc.smp_h) v(xadc.smp_hb) v(xadc.bout) v(xadc.rrst_h) v(xadc.vhold)
++ v(xadc.vramp) v(xadc.cmp_h) v(xadc.xramp.cr) i(v.xadc.vprobe) v(xadc.xbias.na)
++ v(xadc.ib_cmp) v(xadc.ib_ramp)
 .control
 set num_threads=1
 * the run stops once the comparator's output (3.3 V side) passes 90 % of VDDA after the
 * release; one that reaches {T_MAX * 1e6:g} us without a decision fails on its measures
 stop when v(xadc.cmp_h) > {0.9 * vdd:.4f} when time > {t_from:.6g}
-* 10 ns step limit: with 20 ns the bias's start-up stalled at fast, 2.1 V (doc/failures/202)
-tran 10n {T_MAX:.6g} 0 10n uic
+* 50 ns step ceiling after the start-up: against a 10 ns ceiling throughout, the figures at
+* typ moved by 0.0005 LSB or clock at most, at about 0.6 of the CPU time
+tran 10n {T_MAX:.6g} 0 50n uic
 meas tran vdda_v find v(vdda) at={T_SMP - 1e-6:.6g}
 let ha = vdda_v/2
 let dx = v(xadc.vramp) - v(xadc.vhold)
@@ -63,16 +70,33 @@ meas tran v_bal find v(xadc.vhold) when v(xadc.rrst_h)=ha fall=1 from={T_REL - 0
 meas tran t_x when dx=0 rise=1 from={t_from:.6g}
 meas tran v_x find v(xadc.vhold) when dx=0 rise=1 from={t_from:.6g}
 meas tran t_dec when v(xadc.cmp_h)=ha rise=1 from={t_from:.6g}
+* where a bend of the crossing time could come from (RV-13): the drop across the ramp switch
+* at the crossing, the charge into the comparator's ramp input from before the release to
+* the crossing, and the bias lines' moves over the same span
+let q_in = integ(i(v.xadc.vprobe))
+meas tran cr_x find v(xadc.xramp.cr) when dx=0 rise=1 from={t_from:.6g}
+meas tran q_pre find q_in at={t_pre:.6g}
+meas tran q_x find q_in when dx=0 rise=1 from={t_from:.6g}
+meas tran na_pre find v(xadc.xbias.na) at={t_pre:.6g}
+meas tran na_x find v(xadc.xbias.na) when dx=0 rise=1 from={t_from:.6g}
+meas tran ibc_pre find v(xadc.ib_cmp) at={t_pre:.6g}
+meas tran ibc_x find v(xadc.ib_cmp) when dx=0 rise=1 from={t_from:.6g}
+meas tran ibr_pre find v(xadc.ib_ramp) at={t_pre:.6g}
+meas tran ibr_x find v(xadc.ib_ramp) when dx=0 rise=1 from={t_from:.6g}
 .endc
 .end
 """
 
 
-def run_level(folder: str, header: str, vdd: float, v: float) -> dict:
+MEASURES = ("vdda_v", "t_smp", "t_hb0", "v_hb0", "t_h0", "v_h0", "t_rel", "v_bal", "t_x", "v_x",
+            "t_dec", "cr_x", "q_pre", "q_x", "na_pre", "na_x", "ibc_pre", "ibc_x", "ibr_pre",
+            "ibr_x")
+
+
+def run_level(folder: str, header: str, vdd: float, v: float, trim: int) -> dict:
     name = f"level_{v:.1f}V"
-    vals = run_ngspice(os.path.join(folder, name), "hold.sp", level_deck(header, vdd, v))
-    for k in ("vdda_v", "t_smp", "t_hb0", "v_hb0", "t_h0", "v_h0", "t_rel", "v_bal", "t_x",
-              "v_x", "t_dec"):
+    vals = run_ngspice(os.path.join(folder, name), "hold.sp", level_deck(header, vdd, v, trim))
+    for k in MEASURES:
         need(vals, k, name)
     vals["t_ref"], vals["v_ref"] = hold.held_reference(vals["t_hb0"], vals["v_hb0"],
                                                        vals["t_h0"], vals["v_h0"])
@@ -89,9 +113,12 @@ def main() -> int:
     vdd = float(env("SIGNOFF_VDD"))
     env("SIGNOFF_NETLIST")
     header = header_text()
+    # the corner's searched code (RV-12): the ramp in use, not typical's code at every corner
+    trim, _ = conv.trim_required(os.path.join(folder, "trim"), header)
+    print(f"trim_code = {trim}")
     res: dict[float, dict] = {}
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futs = {pool.submit(run_level, folder, header, vdd, v): v for v in LEVELS}
+        futs = {pool.submit(run_level, folder, header, vdd, v, trim): v for v in LEVELS}
         for f in cf.as_completed(futs):
             res[futs[f]] = f.result()
 
@@ -106,11 +133,18 @@ def main() -> int:
     bal = [res[v]["v_x"] - res[v]["v_bal"] for v in LEVELS]
     ped = [res[v]["v_bal"] - res[v]["v_ref"] for v in LEVELS]
     tdec = [res[v]["t_dec"] - res[v]["t_rel"] for v in LEVELS]
-    for v, d, t, b, p, td in zip(levels, dv, tx, bal, ped, tdec):
+    _, slope_t, resid = hold.line_fit(levels, tx)
+    for v, d, t, b, p, td, r in zip(levels, dv, tx, bal, ped, tdec, resid):
         print(f"# {v:.1f} V: hold error {d * 1e3:+.4f} mV (pedestal {p * 1e3:+.4f}, after the "
-              f"balanced hold {b * 1e3:+.4f}), crossing {t * 1e6:.4f} us, decision "
-              f"{(td - t) * 1e9:.1f} ns later")
-    _, slope_t, _ = hold.line_fit(levels, tx)
+              f"balanced hold {b * 1e3:+.4f}), crossing {t * 1e6:.4f} us ({r / hold.T_CLK:+.4f}"
+              f" clock off the line), decision {(td - t) * 1e9:.1f} ns later")
+    for v in LEVELS:
+        r = res[v]
+        print(f"# {v:.1f} V at the crossing: cr - vramp {(r['cr_x'] - r['v_x']) * 1e3:+.4f} mV,"
+              f" charge into the comparator's ramp input since the release"
+              f" {(r['q_x'] - r['q_pre']) * 1e15:+.2f} fC, moves since: na"
+              f" {(r['na_x'] - r['na_pre']) * 1e3:+.4f} mV, ib_cmp {(r['ibc_x'] - r['ibc_pre']) * 1e3:+.4f}"
+              f" mV, ib_ramp {(r['ibr_x'] - r['ibr_pre']) * 1e3:+.4f} mV")
     print(f"hold_nl_lsb = {hold.nonlinear_part(levels, dv, hold.LSB_V):.4f}")
     print(f"tcross_nl_lsb = {hold.nonlinear_part(levels, tx, hold.T_CLK):.4f}")
     print(f"hold_bal_nl_lsb = {hold.nonlinear_part(levels, bal, hold.LSB_V):.4f}")
