@@ -3,22 +3,43 @@
 Seen: hold bench at fast (ff, 3.6 V, 85 C, trim 7, 38.7 mV/us): tcross_nl_lsb = 0.113 clock
 against the DR-5 budget of 0.05; the residual is +0.113 at 0.1 V, +0.058 at 0.2 V, +0.029 at
 0.3 V, about 0 by 0.5 V, then -0.081 at 1.1 V and +0.050 at 2.2 V. Typical reads 0.045 and slow
-0.023 on the same netlists; the hold error stays under 0.034 LSB at all three. The ramp itself
-is straight at 0.1 V (C_R rises 37.68 then 37.64 mV/us over its first 2.6 us; the bias lines
-ib_ramp and nb move under 0.1 mV), so the bend is charge, not current.
-Cause: not isolated. Candidates: the balance switch's channel charge at release depends on the
-held voltage, and its PMOS (6 um wide since failure 004) is off below about |Vtp|, where the
-residual rises; near 1.0 to 1.1 V, where the comparator's input pairs hand over, its state at
-the crossing may differ from its balanced state, so that not all of its gate charge returns.
-Fix: open. Guard: the hold bench's tcross_nl_lsb row at every corner.
+0.023 on the same netlists; the hold error stays under 0.034 LSB at all three.
+
+Cause: the ramp's own current. etal_ramp's output cascode XMOC (1 um long) carries an
+impact-ionisation current from its n-well into C_R that grows as C_R's side falls: at cr = 0 V
+its source-drain voltage is 3.42 V at fast (nx 0.18 V under VDDA). A DC sweep of etal_ramp and
+etal_bias alone (the output held by a source, XMOC's well on its own 0 V source; scratch decks,
+2026-12-26) gives at fast, code 4: output current +0.247 % at 0 V, +0.174 % at 0.1 V, +0.124 % at
+0.2 V, +0.088 % at 0.3 V against 1.3 V (halving about every 0.13 V), with XMOC's well current
+1.40, 1.00, 0.71 and 0.50 nA. That current scales with the channel current (1.20, 1.40 and
+2.11 nA at 0 V for codes 0, 4 and 15), as impact ionisation does and drain leakage would not.
+The crossing times that this curve alone gives (t = integral of C_R / I(v) dv, the line over
+25 levels) bend by 0.1135 clock at fast (+0.113, +0.061, +0.024 at 0.1, 0.2, 0.3 V), 0.029 at
+typical and 0.012 at slow: the bench's bend, its shape and its spread over corners.
+
+Ruled out on the way (hold decks at fast, code 4, with a 0 V source in the comparator's ramp
+input; the hold bench now prints these per level): the charge into the comparator's ramp input
+comes back by the crossing to within 1 to 3 fC (0.1 mV of C_R, level-independent within 2 fC);
+the drop across the ramp switch at the crossing is 0.027 to 0.037 mV up to 1.3 V; na and
+ib_ramp move under 0.01 mV from before the release to the crossing; ib_cmp moves about -1.8 mV
+at every level (the comparator decided), which does not reach the ramp.
 
 Attempts (recorded): (1) the first run above, 0.113 clock. (2) With etal_bias at nine times the
 area and its start-up reworked (failures 005, 006 and 102), 0.125 clock, still worst at 0.1 V.
 (3) Half-size dummy switches on the comparator side of the balance TG, driven the other way,
-to take up its channel charge: 0.173 clock, worse, so they were taken out again. The row stays
-on the pending list with its best figure, 0.113 to 0.125 clock at fast.
-(4) The balance switch's NMOS narrowed from 3 um to 1 um, the PMOS carrying the path above
-|Vtp|, which cuts its channel charge at 0.1 V (about 18 fC at 3.6 V) to a third: hold bench at
-fast on 2026-12-25 with the ratio trim of failure 501 at code 7 (38.5 mV/us), 0.1171 clock
-against 0.1178 with 3 um, still worst at 0.1 V. The switch's channel charge is not the cause;
-the NMOS stays at 3 um (failure 004).
+to take up its channel charge: 0.173 clock, worse, so they were taken out again. (4) The balance
+switch's NMOS narrowed from 3 um to 1 um, the PMOS carrying the path above |Vtp|, which cuts its
+channel charge at 0.1 V (about 18 fC at 3.6 V) to a third: hold bench at fast on 2026-12-25
+with the ratio trim of failure 501 at code 7 (38.5 mV/us), 0.1171 clock against 0.1178 with
+3 um, still worst at 0.1 V. The switch's channel charge is not the cause; the NMOS stays at
+3 um (failure 004).
+
+Fix (in etal_ramp, not made here): a lower source-drain voltage on XMOC where VDDA is high.
+XMOC's gate g2 sits at 2.91 V at fast and about 2.31 V at slow; the top code needs only
+cr = 2.73 V plus XMOC's saturation. With g2 forced to 2.44 V at fast (a source in place of
+XMBN2 and XMBD, same DC sweep) the excess at 0 V falls to 0.078 % and the curve's bend to
+0.035 clock; at 2.3 V to 0.057 % and 0.027 clock, with the top of the ramp unchanged (-0.006 %
+at 2.7 V). A g2 clamped below about 2.4 V (referred to VSSA where VDDA is high, to VDDA where it
+is low) or a second cascode in series does this.
+Guard: the hold bench's tcross_nl_lsb row at every corner; the row stays on the pending list
+at fast until etal_ramp changes.
