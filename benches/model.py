@@ -112,7 +112,9 @@ def effective_ramp(path: str, t_rel: float, c_ramp: float) -> np.ndarray:
 T_TRACK = 6e-6               # tracking after a level step: the buffer settles 0.1 V to 10 uV
 BELOW = 0.1                  # the ramp source restarts this far under the level at the release
 EDGE = 3e-9                  # the controller's bridge edges (channel.controller)
-T_LEAD = 20e-9               # the ramp source's fall at the release
+T_AZ = 0.3e-6                # the ramp source holds still after the release while the
+                             # comparator's S2 opens (140 to 200 ns), as the balance switch does
+T_LEAD = T_AZ + 20e-9        # then falls in 20 ns
 
 
 def segment_times(slope: float) -> dict:
@@ -134,7 +136,7 @@ def blocks_deck(header: str, levels: list[float], slope: float, table_name: str)
     seg = segment_times(slope)
     n = len(levels)
     t_stop = n * seg["length"]
-    lev_pts, smp_pts, rel_pts, ramp_pts, fine, meas = [], [], [], [], [], []
+    lev_pts, smp_pts, rel_pts, ramp_pts, bal_pts, fine, meas = [], [], [], [], [], [], []
     for k, v in enumerate(levels):
         s0 = k * seg["length"]
         hold, release, ramp, cross = (s0 + seg[x] for x in ("hold", "release", "ramp", "cross"))
@@ -144,13 +146,18 @@ def blocks_deck(header: str, levels: list[float], slope: float, table_name: str)
         smp_pts += [(s0 + EDGE, "vddd"), (hold, "vddd"), (hold + EDGE, "0"), (end, "0")]
         rel_pts += [(s0 + EDGE, "vddd"), (release, "vddd"), (release + EDGE, "0"), (end, "0")]
         top = end - 0.2e-6
-        ramp_pts += [(release, 0.0), (ramp, -BELOW), (top, -BELOW + slope * (top - ramp)),
-                     (end, 0.0)]
+        ramp_pts += [(release, 0.0), (release + T_AZ, 0.0), (ramp, -BELOW),
+                     (top, -BELOW + slope * (top - ramp)), (end, 0.0)]
+        # the ramp input sits on bout, as behind the balance switch, until the ramp starts
+        bal_pts += [(s0 + EDGE, 1.0), (release + T_AZ, 1.0), (ramp, 0.0), (end, 0.0)]
         # 5 ns steps from 40 ns before the nominal crossing to 160 ns after it, 50 ns elsewhere
         fine += [cross - 40e-9 + j * 5e-9 for j in range(41)]
         # times are printed from the release edge, so that six digits keep 10 ps
         after = f"from={release + 0.1e-6:.9g} to={top:.9g}"
-        meas += [f"meas tran held{k} find v(vhold) at={release - 1e-9:.9g}",
+        # what the channel converts: bout where the comparator's S2 opens
+        meas += [f"meas tran tsz{k} when v(xcmp.azd)=vha fall=1 from={release:.9g}"
+                 f" to={release + T_AZ:.9g}",
+                 f"meas tran held{k} find v(bout) at=$&tsz{k}",
                  f"meas tran tout{k} when v(cmph)=vha rise=1 {after}",
                  f"meas tran tdec{k} when v(cmp)=vhd rise=1 {after}",
                  f"meas tran trr{k} when v(rrst)=vhd fall=1 from={release - 1e-9:.9g}"
@@ -166,6 +173,7 @@ def blocks_deck(header: str, levels: list[float], slope: float, table_name: str)
     rel_pwl = " ".join(f"{t:.9g} {{{x}}}" if x != "0" else f"{t:.9g} 0" for t, x in rel_pts)
     lev_pwl = " ".join(f"{t:.9g} {x:.9g}" for t, x in lev_pts)
     ramp_pwl = " ".join(f"{t:.9g} {x:.9g}" for t, x in ramp_pts)
+    bal_pwl = " ".join(f"{t:.9g} {x:g}" for t, x in bal_pts)
     meas_text = "\n".join(meas)
     return f"""etal model: offset, delay and fixed delays at {n} levels
 {header}
@@ -193,21 +201,24 @@ Vrel prel 0 pwl(0 {{vddd}} {rel_pwl})
 Xbrel rrst prel vddd 0 sg13g2_buf_1
 Xlrel vdda vddd 0 rrst rrst_h rrst_hb etal_lsu
 
-* comparator: ramp input from a bench source on the level through 1 kOhm, held node on inn
-Vr ramp lvl pwl(0 0 {ramp_pwl})
+* comparator, zeroing while rrst is high: ramp input through 1 kOhm on bout until the ramp
+* starts, then a bench ramp about the level; held node on inn
+Vr rpw 0 pwl(0 0 {ramp_pwl})
+Vbal bal 0 pwl(0 1 {bal_pwl})
+Bramp ramp 0 V = v(lvl) + v(rpw) + (v(bout) - v(lvl)) * v(bal)
 Rr ramp cinp 1k
-Xcmp vdda 0 cinp vhold cmph ibc etal_cmp
+Xcmp vdda 0 cinp vhold cmph ibc rrst_h rrst_hb etal_cmp
 Xlsd vdda vddd 0 cmph cmp etal_lsd
 {CMP_LOAD}
 {breakpoint_source("bfine", fine)}
 .nodeset v(bout)={levels[0]:g} v(vhold)={levels[0]:g} v(bin)={levels[0]:g}
-.save v(vdda) v(vddd) v(vhold) v(cmph) v(cmp) v(rrst)
+.save v(vdda) v(vddd) v(vhold) v(bout) v(cmph) v(cmp) v(rrst) v(xcmp.azd)
 .control
 set num_threads=1
 tran 1n {t_stop:.9g} 0 50n
 let vhd = v(vddd)[0] / 2
 let vha = v(vdda)[0] / 2
-echo "# level_v held_minus_level_v t_out_s t_dec_s t_rrst_s (from the release edge)" > {table_name}
+echo "# level_v converted_minus_level_v t_out_s t_dec_s t_rrst_s (from the release edge)" > {table_name}
 {meas_text}
 .endc
 .end
@@ -215,16 +226,19 @@ echo "# level_v held_minus_level_v t_out_s t_dec_s t_rrst_s (from the release ed
 
 
 def trip_deck(header: str, levels: list[float], table_name: str) -> str:
-    """The comparator's DC trip against its held input at each level (one nested sweep, the
-    ramp input about the level inner), and the test-mode divider at the buffer input (pin at
-    0.2 V). levels must step evenly."""
+    """The comparator's trip against its held input at each level after its auto-zero (zeroed
+    until 1 us, then the ramp input 0.4 mV below the held one, rising 0.2 mV/us; the rows from
+    1.4 us, as a sweep of the input difference), and the test-mode divider at the buffer
+    input (pin at 0.2 V). levels must step evenly."""
     step = (levels[-1] - levels[0]) / (len(levels) - 1)
     if any(abs(v - (levels[0] + k * step)) > 1e-9 for k, v in enumerate(levels)):
         raise BenchError("the trip deck's levels must step evenly")
+    level_list = " ".join(f"{v:g}" for v in levels)
     return f"""etal model: comparator trip at {len(levels)} levels, test divider
 {header}
 .include {env("SIGNOFF_NETLIST")}
 .include {stdcells()}
+.param lev = {levels[0]:g}
 Vdd vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
 
@@ -233,10 +247,12 @@ Xbias vdda 0 ibb ibc ibr etal_bias
 XMLb ibb ibb vdda vdda sg13_hv_pmos w=80u l=2u ng=2 as=27.2p ad=27.2p ps=161.36u pd=161.36u
 XMLr ibr ibr vdda vdda sg13_hv_pmos w=86u l=4u ng=43 as=14.6p ad=14.6p ps=130u pd=130u
 
-* comparator: held input at the level, ramp input about it
-Vlev inn 0 {levels[0]:g}
-Vr inp inn 0
-Xcmp vdda 0 inp inn cmph ibc etal_cmp
+* comparator: held input at the level, zeroed until 1 us, then the ramp input about it
+Vlev inn 0 {{lev}}
+Vaz azh 0 pwl(0 {{vdd}} 1u {{vdd}} 1.005u 0)
+Vazb azhb 0 pwl(0 0 1u 0 1.005u {{vdd}})
+Vr inp inn pwl(0 0 1.3u 0 1.31u -0.4m 5.31u 0.4m)
+Xcmp vdda 0 inp inn cmph ibc azh azhb etal_cmp
 Xlsd vdda vddd 0 cmph cmp etal_lsd
 {CMP_LOAD}
 
@@ -245,11 +261,32 @@ Vint srct 0 0.2
 Rst srct vint 1k
 Xtmt vdda 0 vint bint vdda 0 etal_tmux
 
+.save v(inp) v(inn) v(vdda) v(cmph) v(bint)
 .control
 set num_threads=1
 set wr_singlescale
-dc vr -2m 2m 20u vlev {levels[0]:g} {levels[-1] + step / 2:g} {step:g}
-wrdata {table_name} v(vdda) v(cmph) v(bint)
+set appendwrite
+foreach lv {level_list}
+  alterparam lev = $lv
+  reset
+  tran 2n 5.4u 0 5n
+  linearize v(inp) v(inn) v(vdda) v(cmph) v(bint)
+  let n = length(time)
+  let lo = 700
+  let hi = n - 1
+  let dvs = v(inp)[$&lo,$&hi] - v(inn)[$&lo,$&hi]
+  let vds = v(vdda)[$&lo,$&hi]
+  let cms = v(cmph)[$&lo,$&hi]
+  let bis = v(bint)[$&lo,$&hi]
+  set lin = $curplot
+  setplot new
+  let dv = {{$lin}}.dvs
+  let vd = {{$lin}}.vds
+  let cm = {{$lin}}.cms
+  let bi = {{$lin}}.bis
+  setscale dv
+  wrdata {table_name} vd cm bi
+end
 .endc
 .end
 """
@@ -294,22 +331,27 @@ def level_tables(tran_rows: np.ndarray, trip: np.ndarray, slope: float) -> dict:
 
 # ---- noise ------------------------------------------------------------------------------------
 
-def noise_estimate(folder: str, header: str, trim: int, clocks_top: float) -> tuple[float, float]:
-    """The channel noise estimate (benches/noise.sp, etal.noise) at 1.3 V alone, with the
-    count window of 1.3 V at this trim: (sigma in V, the ramp node's capacitance in F)."""
-    deck = noise_bench.noise_deck(header, env("SIGNOFF_NETLIST"), trim)
-    if deck.count("foreach k 0 1 2") != 1:
-        raise BenchError("benches/noise.sp: its level loop 'foreach k 0 1 2' is not there")
-    deck = deck.replace("foreach k 0 1 2", "foreach k 1")       # level 1 is 0.1 + 1.2 V
-    run_ngspice(folder, "noise.sp", deck)
+def noise_table(folder: str, header: str, trim: int, clocks_top: float,
+                levels: list[float]) -> tuple[np.ndarray, float]:
+    """The channel noise estimate (benches/noise.sp, etal.noise) at each model level, each with
+    its own count window at this trim, linear between the noise deck's levels: (sigma in V a
+    level, the ramp node's capacitance in F)."""
+    run_ngspice(folder, "noise.sp", noise_bench.noise_deck(header, env("SIGNOFF_NETLIST"), trim))
     temp = float(env("SIGNOFF_TEMP"))
     noise.trusted_rppd_ratio(folder, temp)
-    c_hold, c_ramp = noise.read_caps(os.path.join(folder, "caps.txt"))
-    window = noise.count_window_s(clocks_top, V_AGREE, conv.V_TOP)
-    lines = noise.level_lines(folder, 1, c_hold, c_ramp, temp, window, 1.0)
-    for name, value in lines:
-        print(f"# noise at {V_AGREE} V, {name}: {value:.1f} uV")
-    return noise.noise_sum_uv(lines) * 1e-6, c_ramp
+    _, c_ramp = noise.read_caps(os.path.join(folder, "caps.txt"))
+    c_store = noise_bench.c_store()
+    deck_levels = [float(x) for x in noise_bench.LEVELS.split(",")]
+
+    def sum_at(k: int, v: float) -> float:
+        window = noise.count_window_s(clocks_top, max(v, 0.01), conv.V_TOP)
+        return noise.noise_sum_uv(noise.level_lines(folder, k, c_store, c_ramp, temp, window,
+                                                    1.0))
+
+    sigma_uv = noise.noise_by_level(levels, deck_levels, sum_at)
+    for v, s_uv in zip(levels, sigma_uv):
+        print(f"# noise at {v:.2f} V, its own window: {s_uv:.1f} uV")
+    return sigma_uv * 1e-6, c_ramp
 
 
 # ---- model runs -------------------------------------------------------------------------------
@@ -372,8 +414,8 @@ def main() -> int:
     parts = [LEVELS[:half], LEVELS[half:]]
     ctrl_lib = build_controller(folder, ROOT)
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        f_noise = pool.submit(noise_estimate, os.path.join(folder, "noise"), header, trim,
-                              seen[trim])
+        f_noise = pool.submit(noise_table, os.path.join(folder, "noise"), header, trim,
+                              seen[trim], LEVELS)
         f_frame = pool.submit(conv.run_frame, folder, header, ctrl_lib, trim, "1.3V",
                               f"{V_AGREE:g}", 0)
         f_blocks = [pool.submit(run_ngspice, os.path.join(folder, f"blocks_{k}"), "blocks.sp",
@@ -398,8 +440,8 @@ def main() -> int:
     lv = level_tables(rows, trip, slope)
     t_rel = need(ramp_vals, "t_rel", "effective ramp")
     ramp = effective_ramp(os.path.join(folder, "ramp", "ramp_raw.txt"), t_rel, c_ramp)
-    tables = model_tables.Tables(trim, lv["t_release"], lv["t_decide"], sigma, v_divider,
-                                 RAMP_DT, ramp, lv["levels"], lv["offset"], lv["delay"])
+    tables = model_tables.Tables(trim, lv["t_release"], lv["t_decide"], v_divider, RAMP_DT,
+                                 ramp, lv["levels"], lv["offset"], lv["delay"], sigma)
     tables_path = os.path.join(folder, "model_tables.txt")
     model_tables.write(tables_path, tables)
     print(f"# tables: t_release {lv['t_release'] * 1e9:.2f} ns, t_decide"
@@ -407,7 +449,8 @@ def main() -> int:
           f" {c_ramp * 1e12:.3f} pF")
     for v, o, d in zip(lv["levels"], lv["offset"], lv["delay"]):
         print(f"# level {v:.2f} V: offset {o * 1e3:+.3f} mV, comparator delay {d * 1e9:.2f} ns")
-    print(f"noise_uv = {sigma * 1e6:.1f}")
+    print(f"noise_uv = {np.interp(V_AGREE, lv['levels'], sigma) * 1e6:.1f}")
+    print(f"noise_max_uv = {sigma.max() * 1e6:.1f}")
 
     # agreement at 1.3 V, the model without its noise draw (the transistor frame has none)
     codes, frac = {}, {}
@@ -442,6 +485,16 @@ def main() -> int:
     print(f"dnl_lsb = {abs(dnl_w):.4f}")
     print(f"inl_lsb = {abs(inl_w):.4f}")
     print(f"hits_per_code = {hist[1:-1].mean():.2f}")
+
+    # the histogram's own counting noise (one sigma a code, at the noisiest level), and the
+    # model's transfer without the noise draw: what the tables alone give
+    u_dnl, u_inl = histogram.counting_sigma(sigma.max() / linearity.LSB_V, 1.0 / HITS_PER_CODE)
+    print(f"dnl_counting_sigma_lsb = {u_dnl:.4f}")
+    print(f"inl_counting_sigma_lsb = {u_inl:.4f}")
+    quiet, _ = run_model(folder, "hist_noiseless", tables_path, trim, ramp_args + ["+noiseless"])
+    dnl_q, inl_q = histogram.dnl_inl(histogram.code_histogram(quiet))
+    print(f"dnl_noiseless_lsb = {abs(histogram.worst_abs(dnl_q)[0]):.4f}")
+    print(f"inl_noiseless_lsb = {abs(histogram.worst_abs(inl_q)[0]):.4f}")
     np.savetxt(os.path.join(folder, "inl.txt"), np.column_stack((np.arange(1, 1024), inl)),
                fmt="%d %.5f", header="code_into inl_lsb")
 

@@ -20,7 +20,8 @@ Xsmp vdda 0 out vh smp_h smp_hb etal_smp
 Vhs hsrc 0 {vcmp}
 Rhold vh hsrc 1meg
 Xramp vdda 0 vramp out vdda 0 0 vdda vdda vdda ib_ramp etal_ramp
-Xcmp vdda 0 vramp cinn cout ib_cmp etal_cmp
+* comparator zeroing (az_h high) in both cases, as while rrst is high from clock 1260 to 215
+Xcmp vdda 0 vramp cinn cout ib_cmp vdda 0 etal_cmp
 * the comparator's held input: to ground (decided) or to the held node (balanced)
 Rdec cinn 0 {1 + bal * 1e12}
 Rbal cinn vh {1 + (1 - bal) * 1e12}
