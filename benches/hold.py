@@ -26,7 +26,7 @@ T_MAX = T_REL + 160e-6        # no crossing by then (half the nominal slope at 2
 
 
 def level_deck(header: str, vdd: float, v: float, trim: int) -> str:
-    t_from = T_REL + 0.2e-6     # the ramp side has left bout (break before make) by then
+    t_from = T_REL + 1e-6       # the ramp switch has closed and the comparator decided low
     t_pre = T_REL - 0.3e-6      # balanced, before the release: the reference of the moves
     return f"""etal hold: one level, {v:.2f} V
 {header}
@@ -45,8 +45,8 @@ Vtst ptst 0 0
 * -- the synchroniser flop's input on etal_lsd's output, as in use
 {CMP_LOAD}
 {startup_hold()}.save v(vdda) v(xadc.smp_h) v(xadc.smp_hb) v(xadc.bout) v(xadc.rrst_h) v(xadc.vhold)
-+ v(xadc.vramp) v(xadc.cmp_h) v(xadc.xramp.cr) i(v.xadc.vprobe) v(xadc.xbias.na)
-+ v(xadc.ib_cmp) v(xadc.ib_ramp)
++ v(xadc.vramp) v(xadc.cmp_h) v(xadc.xcmp.azd) v(xadc.xramp.cr) i(v.xadc.vprobe)
++ v(xadc.xbias.na) v(xadc.ib_cmp) v(xadc.ib_ramp)
 .control
 set num_threads=1
 * the run stops once the comparator's output (3.3 V side) passes 90 % of VDDA after the
@@ -57,7 +57,6 @@ stop when v(xadc.cmp_h) > {0.9 * vdd:.4f} when time > {t_from:.6g}
 tran 10n {T_MAX:.6g} 0 50n uic
 meas tran vdda_v find v(vdda) at={T_SMP - 1e-6:.6g}
 let ha = vdda_v/2
-let dx = v(xadc.vramp) - v(xadc.vhold)
 meas tran t_smp when v(xadc.smp_h)=ha fall=1 from={T_SMP - 0.5e-6:.6g}
 let hb0 = 0.05*vdda_v
 let h0 = 0.95*vdda_v
@@ -67,6 +66,13 @@ meas tran t_h0 when v(xadc.smp_h)=h0 fall=1 from={T_SMP - 0.5e-6:.6g}
 meas tran v_h0 find v(xadc.bout) when v(xadc.smp_h)=h0 fall=1 from={T_SMP - 0.5e-6:.6g}
 meas tran t_rel when v(xadc.rrst_h)=ha fall=1 from={T_REL - 0.5e-6:.6g}
 meas tran v_bal find v(xadc.vhold) when v(xadc.rrst_h)=ha fall=1 from={T_REL - 0.5e-6:.6g}
+* the auto-zero's end, the comparator's S2 opening: the channel converts bout there, against
+* the difference bout - vhold that the comparator stores
+meas tran t_az when v(xadc.xcmp.azd)=ha fall=1 from={T_REL - 0.5e-6:.6g}
+meas tran b_az find v(xadc.bout) when v(xadc.xcmp.azd)=ha fall=1 from={T_REL - 0.5e-6:.6g}
+meas tran h_az find v(xadc.vhold) when v(xadc.xcmp.azd)=ha fall=1 from={T_REL - 0.5e-6:.6g}
+meas tran cmp_from find v(xadc.cmp_h) at={t_from:.6g}
+let dx = v(xadc.vramp) - v(xadc.vhold) - (b_az - h_az)
 meas tran t_x when dx=0 rise=1 from={t_from:.6g}
 meas tran v_x find v(xadc.vhold) when dx=0 rise=1 from={t_from:.6g}
 meas tran t_dec when v(xadc.cmp_h)=ha rise=1 from={t_from:.6g}
@@ -75,6 +81,7 @@ meas tran t_dec when v(xadc.cmp_h)=ha rise=1 from={t_from:.6g}
 * the crossing, and the bias lines' moves over the same span
 let q_in = integ(i(v.xadc.vprobe))
 meas tran cr_x find v(xadc.xramp.cr) when dx=0 rise=1 from={t_from:.6g}
+meas tran vr_x find v(xadc.vramp) when dx=0 rise=1 from={t_from:.6g}
 meas tran q_pre find q_in at={t_pre:.6g}
 meas tran q_x find q_in when dx=0 rise=1 from={t_from:.6g}
 meas tran na_pre find v(xadc.xbias.na) at={t_pre:.6g}
@@ -88,9 +95,9 @@ meas tran ibr_x find v(xadc.ib_ramp) when dx=0 rise=1 from={t_from:.6g}
 """
 
 
-MEASURES = ("vdda_v", "t_smp", "t_hb0", "v_hb0", "t_h0", "v_h0", "t_rel", "v_bal", "t_x", "v_x",
-            "t_dec", "cr_x", "q_pre", "q_x", "na_pre", "na_x", "ibc_pre", "ibc_x", "ibr_pre",
-            "ibr_x")
+MEASURES = ("vdda_v", "t_smp", "t_hb0", "v_hb0", "t_h0", "v_h0", "t_rel", "v_bal", "t_az", "b_az",
+            "h_az", "cmp_from", "t_x", "v_x", "t_dec", "cr_x", "vr_x", "q_pre", "q_x", "na_pre",
+            "na_x", "ibc_pre", "ibc_x", "ibr_pre", "ibr_x")
 
 
 def run_level(folder: str, header: str, vdd: float, v: float, trim: int) -> dict:
@@ -100,11 +107,15 @@ def run_level(folder: str, header: str, vdd: float, v: float, trim: int) -> dict
         need(vals, k, name)
     vals["t_ref"], vals["v_ref"] = hold.held_reference(vals["t_hb0"], vals["v_hb0"],
                                                        vals["t_h0"], vals["v_h0"])
-    if not vals["t_ref"] < vals["t_smp"] < vals["t_rel"] < vals["t_x"] < vals["t_dec"]:
+    if not (vals["t_ref"] < vals["t_smp"] < vals["t_rel"] < vals["t_az"] < vals["t_x"]
+            < vals["t_dec"]):
         raise BenchError(f"{name}: events out of order (gate starts to open, smp fall, release, "
-                         f"crossing, decision): {vals['t_ref']:.4g} {vals['t_smp']:.4g} "
-                         f"{vals['t_rel']:.4g} {vals['t_x']:.4g} "
+                         f"S2 opens, crossing, decision): {vals['t_ref']:.4g} {vals['t_smp']:.4g} "
+                         f"{vals['t_rel']:.4g} {vals['t_az']:.4g} {vals['t_x']:.4g} "
                          f"{vals['t_dec']:.4g} s")
+    if vals["cmp_from"] > vals["vdda_v"] / 2:
+        raise BenchError(f"{name}: the comparator has not decided low 1 us after the release "
+                         f"(cmp_h {vals['cmp_from']:.3f} V): its crossing would be missed")
     return vals
 
 
@@ -124,30 +135,32 @@ def main() -> int:
 
     table = os.path.join(folder, "hold_table.txt")
     with open(table, "w") as fh:
-        fh.write("# etal hold: v_in (V), hold error vhold(crossing) - bout(gate starts to open) "
-                 "(V), crossing time from the release (s)\n")
+        fh.write("# etal hold: bout at S2's opening (V), hold error vhold(crossing) - vhold(S2 "
+                 "opens) (V), crossing time from the release (s)\n")
         for v in LEVELS:
             r = res[v]
-            fh.write(f"{v:.2f} {r['v_x'] - r['v_ref']:.9e} {r['t_x'] - r['t_rel']:.9e}\n")
+            fh.write(f"{r['b_az']:.9f} {r['v_x'] - r['h_az']:.9e} {r['t_x'] - r['t_rel']:.9e}\n")
     levels, dv, tx = hold.read_table(table)
-    bal = [res[v]["v_x"] - res[v]["v_bal"] for v in LEVELS]
     ped = [res[v]["v_bal"] - res[v]["v_ref"] for v in LEVELS]
+    stored = [res[v]["b_az"] - res[v]["h_az"] for v in LEVELS]
     tdec = [res[v]["t_dec"] - res[v]["t_rel"] for v in LEVELS]
     _, slope_t, resid = hold.line_fit(levels, tx)
-    for v, d, t, b, p, td, r in zip(levels, dv, tx, bal, ped, tdec, resid):
-        print(f"# {v:.1f} V: hold error {d * 1e3:+.4f} mV (pedestal {p * 1e3:+.4f}, after the "
-              f"balanced hold {b * 1e3:+.4f}), crossing {t * 1e6:.4f} us ({r / hold.T_CLK:+.4f}"
-              f" clock off the line), decision {(td - t) * 1e9:.1f} ns later")
+    for v, d, t, p, st, td, r in zip(LEVELS, dv, tx, ped, stored, tdec, resid):
+        print(f"# {v:.1f} V: hold error {d * 1e3:+.4f} mV (stored bout - vhold {st * 1e3:+.4f},"
+              f" sampler pedestal {p * 1e3:+.4f}), crossing {t * 1e6:.4f} us"
+              f" ({r / hold.T_CLK:+.4f} clock off the line), decision {(td - t) * 1e9:.1f} ns"
+              f" later")
     for v in LEVELS:
         r = res[v]
-        print(f"# {v:.1f} V at the crossing: cr - vramp {(r['cr_x'] - r['v_x']) * 1e3:+.4f} mV,"
+        print(f"# {v:.1f} V at the crossing: cr - vramp {(r['cr_x'] - r['vr_x']) * 1e3:+.4f} mV,"
               f" charge into the comparator's ramp input since the release"
               f" {(r['q_x'] - r['q_pre']) * 1e15:+.2f} fC, moves since: na"
               f" {(r['na_x'] - r['na_pre']) * 1e3:+.4f} mV, ib_cmp {(r['ibc_x'] - r['ibc_pre']) * 1e3:+.4f}"
               f" mV, ib_ramp {(r['ibr_x'] - r['ibr_pre']) * 1e3:+.4f} mV")
+    s2 = [(res[v]["t_az"] - res[v]["t_rel"]) * 1e9 for v in LEVELS]
+    print(f"# S2 opens {min(s2):.1f} to {max(s2):.1f} ns after rrst_h falls")
     print(f"hold_nl_lsb = {hold.nonlinear_part(levels, dv, hold.LSB_V):.4f}")
     print(f"tcross_nl_lsb = {hold.nonlinear_part(levels, tx, hold.T_CLK):.4f}")
-    print(f"hold_bal_nl_lsb = {hold.nonlinear_part(levels, bal, hold.LSB_V):.4f}")
     print(f"hold_ped_nl_lsb = {hold.nonlinear_part(levels, ped, hold.LSB_V):.4f}")
     print(f"tdec_nl_lsb = {hold.nonlinear_part(levels, tdec, hold.T_CLK):.4f}")
     print(f"hold_worst_v = {hold.worst_level(levels, dv):.1f}")

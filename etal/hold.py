@@ -1,18 +1,22 @@
 #-------------------------------------------------------------------------------
 # hold.py   hold error and crossing-time nonlinearity
 #-------------------------------------------------------------------------------
-"""Hold-error and crossing-time figures of the ETAL channel (DR-5, the pre-balanced comparator).
+"""Hold-error and crossing-time figures of the ETAL channel (DR-5, the auto-zeroed comparator).
 
-The hold bench converts 25 input levels v_i (0.1 to 2.5 V) with bench controls and reads, at
-each level, a quantity y_i that should be a straight line in v:
+The hold bench converts 25 input levels (0.1 to 2.5 V) with bench controls. The comparator
+stores bout - vhold when its S2 opens, the auto-zero's end, so the channel converts bout at
+that instant: the level v_i of each row is bout there. At each level the bench reads a
+quantity y_i that should be a straight line in v:
 
-- the hold error, vhold at the crossing minus the held reference (volts): a constant pedestal
-  and a gain term do no harm (the endpoint fit and the trim remove them), a bend does. The
-  reference is the buffer output bout just before either side of the sampler's gate starts to
-  open (held_reference): etal_lsu's complement leads on a falling input, so the PMOS opens
-  before smp_h reaches VDDA/2, and a reference taken there would miss part of the pedestal;
-- the crossing time, from the ramp release to vramp = vhold (seconds): ideally C_R*v/I_R
-  plus a constant lead.
+- the hold error, vhold at the crossing minus vhold at S2's opening (volts): the charge that
+  reaches the hold node after the comparator has stored its input. A constant and a gain term
+  do no harm (the endpoint fit and the trim remove them), a bend does. The sampler's pedestal
+  is stored with bout - vhold and leaves the conversion; the bench prints it apart, against
+  the buffer output just before either side of the sampler's gate starts to open
+  (held_reference: etal_lsu's complement leads on a falling input, so the PMOS opens before
+  smp_h reaches VDDA/2);
+- the crossing time, from the ramp release to vramp - vhold = the stored bout - vhold
+  (seconds): ideally C_R*v/I_R plus a constant lead.
 
 The nonlinear part is the residual after a least-squares straight line over all levels:
 
