@@ -2,8 +2,11 @@
 
 Seen: hold bench at fast (ff, 3.6 V, 85 C, trim 7, 38.7 mV/us): tcross_nl_lsb = 0.113 clock
 against the DR-5 budget of 0.05; the residual is +0.113 at 0.1 V, +0.058 at 0.2 V, +0.029 at
-0.3 V, about 0 by 0.5 V, then -0.081 at 1.1 V and +0.050 at 2.2 V. Typical reads 0.045 and slow
-0.023 on the same netlists; the hold error stays under 0.034 LSB at all three.
+0.3 V, about 0 by 0.5 V. At the corner's searched code (RV-12; hold bench of 2026-12-26 before
+the auto-zero) it reads 0.1326 at fast (code 4: +0.133, +0.070, +0.036 at 0.1, 0.2, 0.3 V),
+0.0365 at typical (code 7) and 0.0206 at slow (code 11). After the auto-zero (bench reference
+bout at S2's opening, extracted comparator) it reads 0.082 at fast (+0.082, +0.041, +0.011),
+0.0142 at typical and 0.0247 at slow; the hold error is 0.0138, 0.0089 and 0.0083 LSB.
 
 Cause: the ramp's own current. etal_ramp's output cascode XMOC (1 um long) carries an
 impact-ionisation current from its n-well into C_R that grows as C_R's side falls: at cr = 0 V
@@ -21,7 +24,7 @@ Ruled out on the way (hold decks at fast, code 4, with a 0 V source in the compa
 input; the hold bench now prints these per level): the charge into the comparator's ramp input
 comes back by the crossing to within 1 to 3 fC (0.1 mV of C_R, level-independent within 2 fC);
 the drop across the ramp switch at the crossing is 0.027 to 0.037 mV up to 1.3 V; na and
-ib_ramp move under 0.01 mV from before the release to the crossing; ib_cmp moves about -1.8 mV
+ib_ramp move under 0.02 mV from before the release to the crossing; ib_cmp moves about -1.7 mV
 at every level (the comparator decided), which does not reach the ramp.
 
 Attempts (recorded): (1) the first run above, 0.113 clock. (2) With etal_bias at nine times the
@@ -32,14 +35,15 @@ switch's NMOS narrowed from 3 um to 1 um, the PMOS carrying the path above |Vtp|
 channel charge at 0.1 V (about 18 fC at 3.6 V) to a third: hold bench at fast on 2026-12-25
 with the ratio trim of failure 501 at code 7 (38.5 mV/us), 0.1171 clock against 0.1178 with
 3 um, still worst at 0.1 V. The switch's channel charge is not the cause; the NMOS stays at
-3 um (failure 004).
+3 um (failure 004). (5) XMOC's gate g2 held at 2.44 V instead of 2.91 V at fast (a 2.44 V source
+in place of XMBN2 and XMBD in a scratch copy of the netlist, after the auto-zero): the DC excess
+at 0 V falls to 0.078 % (0.057 % at 2.3 V), the top of the ramp unchanged (-0.006 % at 2.7 V),
+and the hold bench at fast reads tcross_nl_lsb = 0.0171 clock (worst at 1.3 V; +0.003 at
+0.1 V), code 4, hold error 0.0137 LSB.
 
-Fix (in etal_ramp, not made here): a lower source-drain voltage on XMOC where VDDA is high.
-XMOC's gate g2 sits at 2.91 V at fast and about 2.31 V at slow; the top code needs only
-cr = 2.73 V plus XMOC's saturation. With g2 forced to 2.44 V at fast (a source in place of
-XMBN2 and XMBD, same DC sweep) the excess at 0 V falls to 0.078 % and the curve's bend to
-0.035 clock; at 2.3 V to 0.057 % and 0.027 clock, with the top of the ramp unchanged (-0.006 %
-at 2.7 V). A g2 clamped below about 2.4 V (referred to VSSA where VDDA is high, to VDDA where it
-is low) or a second cascode in series does this.
+Fix (in etal_ramp, not made here): attempt (5) as a circuit. XMOC's gate sits at 2.91 V at fast
+and about 2.31 V at slow, and the top code needs only cr = 2.73 V plus XMOC's saturation, so a
+g2 clamped below about 2.4 V (referred to VSSA where VDDA is high, to VDDA where it is low) or a
+second cascode in series takes the bend out.
 Guard: the hold bench's tcross_nl_lsb row at every corner; the row stays on the pending list
 at fast until etal_ramp changes.
