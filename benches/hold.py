@@ -52,9 +52,10 @@ set num_threads=1
 * the run stops once the comparator's output (3.3 V side) passes 90 % of VDDA after the
 * release; one that reaches {T_MAX * 1e6:g} us without a decision fails on its measures
 stop when v(xadc.cmp_h) > {0.9 * vdd:.4f} when time > {t_from:.6g}
-* 50 ns step ceiling after the start-up: against a 10 ns ceiling throughout, the figures at
-* typ moved by 0.0005 LSB or clock at most, at about 0.6 of the CPU time
-tran 10n {T_MAX:.6g} 0 50n uic
+* 40 ns step ceiling after the start-up: against a 10 ns ceiling throughout, the figures at
+* typ moved by 0.0005 LSB or clock at most. With 50 ns the step collapsed on etal_bias's
+* loop node 0.3 us after the release at typ, 0.8 V (failure 204)
+tran 10n {T_MAX:.6g} 0 40n uic
 meas tran vdda_v find v(vdda) at={T_SMP - 1e-6:.6g}
 let ha = vdda_v/2
 meas tran t_smp when v(xadc.smp_h)=ha fall=1 from={T_SMP - 0.5e-6:.6g}
