@@ -41,9 +41,19 @@ at 0 V falls to 0.078 % (0.057 % at 2.3 V), the top of the ramp unchanged (-0.00
 and the hold bench at fast reads tcross_nl_lsb = 0.0171 clock (worst at 1.3 V; +0.003 at
 0.1 V), code 4, hold error 0.0137 LSB.
 
-Fix (in etal_ramp, not made here): attempt (5) as a circuit. XMOC's gate sits at 2.91 V at fast
-and about 2.31 V at slow, and the top code needs only cr = 2.73 V plus XMOC's saturation, so a
-g2 clamped below about 2.4 V (referred to VSSA where VDDA is high, to VDDA where it is low) or a
-second cascode in series takes the bend out.
-Guard: the hold bench's tcross_nl_lsb row at every corner; the row stays on the pending list
-at fast until etal_ramp changes.
+(6) XMOC 2 um long at the same density (96u/2u), g2 unchanged; DC curve of etal_ramp and
+etal_bias at the searched codes: bend 0.137 clock at fast (against 0.113), the excess at 0 V up
+from +0.247 % to +0.285 %: the longer channel does not lower this current. (7) g2 as the lower of
+the VDDA-referred bias and an NMOS diode stack through two PMOS followers (operating points
+only): with a tail from ib it had a second stable state (ib at 0 V); with the tail from nb1 it
+pulled g2 to 2.19 V at ff, 85 C, 3.0 V, below what 2.73 V at the top needs. (8) XMOC's n-well
+on its own source nx, XMDC's on nd, MBD 10 to 15 um (the cascodes' body effect gone): the
+impact-ionisation current returns through nx instead of reaching C_R. DC curve bend 0.0136 /
+0.0049 / 0.0049 clock at fast / typ / slow, the top no worse at codes 0, 4 to 11 and 15; hold
+bench (`signoff sim signoff/etal.toml hold`, 2026-12-26, comparator and buffer extracted):
+tcross_nl_lsb 0.0219 / 0.0358 / 0.0249 clock at typ / slow / fast, hold error 0.0089 / 0.0084 /
+0.0137 LSB; headroom ramp bow 0.008 / 0.023 LSB at slow / fast; trim one code to spare.
+
+Fix: attempt (8), in ip/etal_ramp.spice. The ramp is not drawn yet: its layout needs the two
+separate n-wells on nx and nd.
+Guard: the hold bench's tcross_nl_lsb row at every corner.
