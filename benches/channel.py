@@ -204,21 +204,50 @@ def startup_steps(t_end: float = 6e-6, step: float = 10e-9) -> str:
 STEP_HOLD_HZ = 7e6         # at reltol 1e-4 (gear) the sine's own error allows 5.6 to 9.9 ns
 
 
-def startup_hold(t_end: float = 3e-6) -> str:
-    """A source of no consequence, a 10 mV sine of 7 MHz into 1 kOhm and 1 pF that stops (at
-    a zero) at t_end, whose truncation error holds ngspice's time step to 10 ns or less while
-    the supplies rise and the bias starts, without breakpoints; the ceiling of the tran line
-    applies after t_end. It does what startup_steps does against the stalls of
-    doc/failures/202 and 502 (at 1.42 and 2.04 us) at about 0.4 of the time points: a PWL
-    corner cuts the next step to a tenth of its spacing and resets the integration order, so
-    corners every 10 ns cost four points every 10 ns. t_end must hold a whole number of
-    periods."""
-    periods = t_end * STEP_HOLD_HZ
+def step_hold(name: str, t_start: float, t_end: float) -> str:
+    """A source of no consequence, a 10 mV sine of 7 MHz into 1 kOhm and 1 pF between t_start
+    and t_end (flat, at a zero, outside), whose truncation error holds ngspice's time step to
+    10 ns or less there without breakpoints; the ceiling of the tran line applies elsewhere. A
+    PWL corner cuts the next step to a tenth of its spacing and resets the integration order,
+    so corners every 10 ns cost about 2.5 times the time points. The span must hold a whole
+    number of periods."""
+    periods = (t_end - t_start) * STEP_HOLD_HZ
     if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
-        raise BenchError(f"startup_hold: {t_end:g} s is not a whole number of periods")
-    return (f"Bst bst 0 V = 0.01*sin(2*pi*{STEP_HOLD_HZ:g}*min(time, {t_end:g}))\n"
-            "Rst bst bstc 1k\n"
-            "Cst bstc 0 1p\n")
+        raise BenchError(f"step_hold: {t_start:g} to {t_end:g} s is not a whole number of periods")
+    return (f"B{name} {name} 0 V = 0.01*sin(2*pi*{STEP_HOLD_HZ:g}*(min(max(time, {t_start:.9g}),"
+            f" {t_end:.9g}) - {t_start:.9g}))\n"
+            f"R{name} {name} {name}c 1k\n"
+            f"C{name} {name}c 0 1p\n")
+
+
+def startup_hold(t_end: float = 3e-6) -> str:
+    """step_hold while the supplies rise and the bias starts: against the stalls of
+    doc/failures/202 and 502 (at 1.42 and 2.04 us), as startup_steps did with corners every
+    10 ns, at about 0.4 of its time points."""
+    return step_hold("bst", 0.0, t_end)
+
+
+RELEASE_SPAN = 1e-6        # the switch chain after an rrst edge: S1, S2, balance, ramp switch
+
+
+def release_hold(t_edge: float, name: str = "bsr") -> str:
+    """step_hold over the microsecond after an rrst edge, where etal_ramp's and etal_cmp's
+    delay chains switch 0.1 to 0.4 us after it with no bench breakpoint. The hold deck at typ,
+    0.8 V stopped there at a 50 ns ceiling (doc/failures/204) and ran with this hold."""
+    return step_hold(name, t_edge, t_edge + RELEASE_SPAN)
+
+
+def frame_holds(t_stop: float) -> str:
+    """release_hold after clocks 216 (rrst falls) and 1260 (rrst rises) of each frame."""
+    text = ""
+    frame = 0
+    while T0 + frame * 1280 * T_CLK < t_stop:
+        for k in (216, 1260):
+            t = T0 + (frame * 1280 + k) * T_CLK
+            if t < t_stop:
+                text += release_hold(t, f"bsr{frame}_{k}")
+        frame += 1
+    return text
 
 
 def controller(lib: str, tst: int, trim: int, clock_file: str | None = None) -> str:

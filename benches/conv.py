@@ -15,8 +15,9 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from channel import (CMP_LOAD, T_CLK, T0, BenchError, adc_instance, build_controller,  # noqa: E402
-                     controller, edge_breakpoints, env, header_text, includes, kit_drivers,
-                     need, run_ngspice, startup_hold, supplies, trim_sources, write_clock)
+                     controller, edge_breakpoints, env, frame_holds, header_text, includes,
+                     kit_drivers, need, release_hold, run_ngspice, startup_hold, supplies,
+                     trim_sources, write_clock)
 from etal import linearity  # noqa: E402
 
 WORKERS = int(os.environ.get("ETAL_WORKERS", "5"))
@@ -44,7 +45,7 @@ Vtst ptst 0 0
 {trim_sources(trim)}
 {kit_drivers(("psmp", "prrst", "ptst", "ptr3", "ptr2", "ptr1", "ptr0"))}
 {CMP_LOAD}
-{startup_hold()}.save v(rrst) v(xadc.vramp) v(vddd)
+{startup_hold()}{release_hold(T_REL)}.save v(rrst) v(xadc.vramp) v(vddd)
 .control
 set num_threads=1
 * the run stops at the first point past {V_TOP} V; one that never gets there runs to the end
@@ -175,7 +176,9 @@ def frame_deck(header: str, ctrl_lib: str, trim: int, vin: str, tst: int, label:
 {includes(ROOT)}
 {adc_instance()}{supplies()}
 Vin vin_s 0 pwl(0 0 1u {vin})
-{controller(ctrl_lib, tst, trim, clock_file)}{edge_breakpoints(t_stop)}{startup_hold()}.save v(code) v(xadc.cmp_h) v(xadc.bin) v(xadc.vhold) v(vdda) v(vin) v(rrst) v(smp) v(vddd)
+{controller(ctrl_lib, tst, trim, clock_file)}{edge_breakpoints(t_stop)}
+{startup_hold()}{frame_holds(t_stop)}.save v(code) v(xadc.cmp_h) v(xadc.bin) v(xadc.vhold) v(vdda)
++ v(vin) v(rrst) v(smp) v(vddd)
 .control
 set num_threads=1
 * {FRAME_CEILING} step ceiling after the start-up (doc/failures/701 for the frame's edges)
@@ -239,7 +242,8 @@ def sequence_deck(header: str, ctrl_lib: str, trim: int, clock_file: str) -> str
 {includes(ROOT)}
 {adc_instance()}{supplies(vdda_late=VDDA_LATE)}
 Vin vin_s 0 pwl(0 0 {VDDA_LATE:.6g} 0 {VDDA_LATE + 1e-6:.6g} {V_FULL} {t_step:.6g} {V_FULL} {t_step + 1e-7:.6g} 1.3)
-{controller(ctrl_lib, 0, trim, clock_file)}{edge_breakpoints(t_stop)}{startup_hold()}.save v(code) v(eoc) v(vdda) v(vddd)
+{controller(ctrl_lib, 0, trim, clock_file)}{edge_breakpoints(t_stop)}
+{startup_hold()}{frame_holds(t_stop)}.save v(code) v(eoc) v(vdda) v(vddd)
 .control
 set num_threads=1
 tran 20n {t_stop:.6g} 0 {FRAME_CEILING} uic

@@ -13,8 +13,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from channel import (CMP_LOAD, T_CLK, BenchError, env, header_text, kit_drivers,  # noqa: E402
-                     need, probe_top, run_ngspice, startup_hold, stdcells, supplies,
-                     trim_sources)
+                     need, probe_top, release_hold, run_ngspice, startup_hold, stdcells,
+                     supplies, trim_sources)
 import conv  # noqa: E402
 from etal import hold  # noqa: E402
 
@@ -44,9 +44,9 @@ Vtst ptst 0 0
 {kit_drivers(("psmp", "prrst", "ptst", "ptr3", "ptr2", "ptr1", "ptr0"))}
 * -- the synchroniser flop's input on etal_lsd's output, as in use
 {CMP_LOAD}
-{startup_hold()}.save v(vdda) v(xadc.smp_h) v(xadc.smp_hb) v(xadc.bout) v(xadc.rrst_h) v(xadc.vhold)
-+ v(xadc.vramp) v(xadc.cmp_h) v(xadc.xcmp.azd) v(xadc.xramp.cr) i(v.xadc.vprobe)
-+ v(xadc.xbias.na) v(xadc.ib_cmp) v(xadc.ib_ramp)
+{startup_hold()}{release_hold(T_REL)}.save v(vdda) v(xadc.smp_h) v(xadc.smp_hb) v(xadc.bout)
++ v(xadc.rrst_h) v(xadc.vhold) v(xadc.vramp) v(xadc.cmp_h) v(xadc.xcmp.azd) v(xadc.xramp.cr)
++ i(v.xadc.vprobe) v(xadc.xbias.na) v(xadc.ib_cmp) v(xadc.ib_ramp)
 .control
 set num_threads=1
 * the run stops once the comparator's output (3.3 V side) passes 90 % of VDDA after the
@@ -156,8 +156,9 @@ def main() -> int:
         print(f"# {v:.1f} V at the crossing: cr - vramp {(r['cr_x'] - r['vr_x']) * 1e3:+.4f} mV,"
               f" charge into the comparator's ramp input since the release"
               f" {(r['q_x'] - r['q_pre']) * 1e15:+.2f} fC, moves since: na"
-              f" {(r['na_x'] - r['na_pre']) * 1e3:+.4f} mV, ib_cmp {(r['ibc_x'] - r['ibc_pre']) * 1e3:+.4f}"
-              f" mV, ib_ramp {(r['ibr_x'] - r['ibr_pre']) * 1e3:+.4f} mV")
+              f" {(r['na_x'] - r['na_pre']) * 1e3:+.4f} mV, ib_cmp"
+              f" {(r['ibc_x'] - r['ibc_pre']) * 1e3:+.4f} mV, ib_ramp"
+              f" {(r['ibr_x'] - r['ibr_pre']) * 1e3:+.4f} mV")
     s2 = [(res[v]["t_az"] - res[v]["t_rel"]) * 1e9 for v in LEVELS]
     print(f"# S2 opens {min(s2):.1f} to {max(s2):.1f} ns after rrst_h falls")
     print(f"hold_nl_lsb = {hold.nonlinear_part(levels, dv, hold.LSB_V):.4f}")

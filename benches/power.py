@@ -16,8 +16,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from channel import (RESET_SYNC, T0, T_CLK, BenchError, adc_instance, build_controller, controller,  # noqa: E402
-                     edge_breakpoints, env, header_text, includes, need, run_ngspice,
-                     startup_hold, stdcells, supplies, trim_bits, write_clock)
+                     edge_breakpoints, env, frame_holds, header_text, includes, need,
+                     run_ngspice, startup_hold, stdcells, supplies, trim_bits, write_clock)
 from flow.v2spice import convert, kit_ports  # noqa: E402
 
 WORKERS = int(os.environ.get("ETAL_WORKERS", "3"))
@@ -77,7 +77,9 @@ def analog_deck(header: str, lib: str, v: float, clock_file: str) -> str:
 {includes(ROOT)}
 {adc_instance()}{supplies()}
 Vin vin_s 0 pwl(0 0 1u {v:g})
-{controller_off_rail(lib, clock_file)}{edge_breakpoints(t_stop)}{startup_hold()}.save i(Vdda) i(Vddd) v(code) v(vdda) v(xadc.smp_h)
+{controller_off_rail(lib, clock_file)}{edge_breakpoints(t_stop)}
+{startup_hold()}{frame_holds(t_stop)}.save i(Vdda) i(Vddd) v(code) v(vdda)
++ v(xadc.smp_h)
 .control
 set num_threads=1
 * the clock from an event list and breakpoints at the controller's edges, as in conv's frames
