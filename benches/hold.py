@@ -143,6 +143,7 @@ def main() -> int:
             fh.write(f"{r['b_az']:.9f} {r['v_x'] - r['h_az']:.9e} {r['t_x'] - r['t_rel']:.9e}\n")
     levels, dv, tx = hold.read_table(table)
     ped = [res[v]["v_bal"] - res[v]["v_ref"] for v in LEVELS]
+    bal = [res[v]["v_x"] - res[v]["v_bal"] for v in LEVELS]
     stored = [res[v]["b_az"] - res[v]["h_az"] for v in LEVELS]
     tdec = [res[v]["t_dec"] - res[v]["t_rel"] for v in LEVELS]
     _, slope_t, resid = hold.line_fit(levels, tx)
@@ -163,6 +164,7 @@ def main() -> int:
     print(f"# S2 opens {min(s2):.1f} to {max(s2):.1f} ns after rrst_h falls")
     print(f"hold_nl_lsb = {hold.nonlinear_part(levels, dv, hold.LSB_V):.4f}")
     print(f"tcross_nl_lsb = {hold.nonlinear_part(levels, tx, hold.T_CLK):.4f}")
+    print(f"hold_bal_nl_lsb = {hold.nonlinear_part(levels, bal, hold.LSB_V):.4f}")
     print(f"hold_ped_nl_lsb = {hold.nonlinear_part(levels, ped, hold.LSB_V):.4f}")
     print(f"tdec_nl_lsb = {hold.nonlinear_part(levels, tdec, hold.T_CLK):.4f}")
     print(f"hold_worst_v = {hold.worst_level(levels, dv):.1f}")
