@@ -27,6 +27,9 @@ Rdec cinn 0 {1 + bal * 1e12}
 Rbal cinn vh {1 + (1 - bal) * 1e12}
 Ccl cout 0 10f
 .nodeset v(out)={vcmp} v(inn)={vcmp} v(vh)={vcmp} v(vramp)={vcmp} v(cinn)={bal * vcmp}
+* etal_bias's loop near its running state: with the comparator balanced and extracted, the
+* operating point at 1.5 V otherwise fell into a failed transient fallback (failure 205)
+.nodeset v(xbias.na)=1.2 v(xbias.nb)=2.1 v(xbias.nc)={vdd-1.0}
 .option method=gear reltol=1e-4
 .save v(out) v(inn) v(cinn) v(vh)
 .control
