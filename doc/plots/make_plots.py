@@ -101,7 +101,7 @@ def plot_delay(delay_dir, corners, out, run=None, view="Schematic"):
                   fontsize=9)
     ax1.grid(True, lw=0.3)
     ax1.legend(fontsize=7)
-    ax2.set_ylabel("offset, DC (uV)")
+    ax2.set_ylabel("offset after the auto-zero (uV)")
     ax2.set_xlabel("common mode (V)")
     ax2.set_xlim(0.1, 2.5)
     ax2.grid(True, lw=0.3)

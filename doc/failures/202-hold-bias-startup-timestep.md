@@ -7,5 +7,7 @@ The same deck without uic (an operating point first) stalled at the same time.
 Cause: numerical, not isolated: the run took 20 ns steps into the start-up edge of the bias
 loop; no other level or corner stalled.
 Fix: the hold decks limit the step to 10 ns (tran 10n ... 0 10n uic); the same level then
-converts (crossing 73.55 us).
+converts (crossing 73.55 us). Later the decks hold the step to 10 ns or less through the
+start-up and for 1 us after each rrst edge by a small sine (channel.startup_hold and
+release_hold) and run at a 40 ns ceiling elsewhere (failure 204).
 Guard: the hold bench at every corner fails on any stalled level.

@@ -8,5 +8,5 @@ Cause: spines in alphabetical order at 0.6 um put o1 beside o2 and d2 beside x f
 Fix: rows in the signal's order, Metal4 jumpers in place of spines for nets within three
 channels, a free lane and 1.2 um beside o1, o2, d2, x and y, every device on y side by side
 with their drains facing. `signoff run signoff/etal_cmp.toml`: 54.4 / 52.4 / 58.0 ns at typ /
-slow / fast (limit 60).
+slow / fast (limit 60); with the gain stage's tail at 14 uA (failure 508) 49.7 to 54.9 ns.
 Guard: the cmp_delay rows of signoff/etal_cmp.toml and signoff/etal.toml, extracted.
