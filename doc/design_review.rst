@@ -8,9 +8,16 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
 DR-13). A second reading of the plan and the specification raised two cases, each checked with
 the shortest simulation that would show it (S-1 and S-2). The channel as first built was
 reviewed from its netlists, benches and controller and from runs of the short benches at the
-crossings of the corners (RV-1 to RV-10). Table 1 holds every fault found, with its severity,
-the fix made, the test or run that covers it and its status. Figures come from the whole CI
-run of 2026-12-25 19:10 (``.ci/run`` in a fresh clone of commit ed355e7), with the buffer extracted from its layout, unless they say otherwise.
+crossings of the corners (RV-1 to RV-10). The channel with the buffer drawn was reviewed again
+from its netlists, layout script and benches, with short runs of the comparator and the buffer
+at fast (RV-11 to RV-18), and the plan of the comparator's auto-zero by reading and hand
+calculation (A-1). Before the auto-zero was built, one fresh reviewer read its plan against the
+netlists and ran a prototype of it in short schematic runs (section 4, AZ-1 to AZ-8).
+Table 1 holds every fault found, with its severity, the fix made, the test or run that covers
+it and its status. The statuses of DR-1 to RV-10 give figures from the whole CI run of
+2026-12-25 19:10 (``.ci/run`` in a fresh clone of commit ed355e7, the buffer extracted from its
+layout); those of RV-2, RV-4, RV-11 to RV-18, A-1 and AZ-1 to AZ-8 come from the whole CI run of
+2026-12-26 03:42 (commit 8917229, the buffer and the comparator extracted), unless they say otherwise.
 Severity is high where a locked row failed or would fail, medium where a wrong code could go
 out or a row's margin was not shown, and low where a figure was taken in the wrong place.
 
@@ -158,7 +165,7 @@ Table 1 lists the findings in the order in which they were raised.
        at its mirror rang in balance or missed cmp_delay (doc/failures/503)
      - offset bench, row offset_linearity_mismatch (3 sigma of 30 samples);
        conv_linearity_mismatch
-     - partly held: the buffer's part fell; offset_linearity_mismatch 1.25 LSB against 0.5 stays in signoff/pending after three attempts; conv_linearity_mismatch 0.18 to 0.73 LSB (limit 1.5)
+     - held after the auto-zero (RV-11): offset_linearity_mismatch 0.382 LSB against 0.5 (1.25 before); conv_linearity_mismatch 0.50 to 1.00 LSB (limit 1.5)
    * - RV-3
      - Trim loaded at any clock: a trim written mid-count reads about 15 LSB off with eoc
      - medium
@@ -171,7 +178,7 @@ Table 1 lists the findings in the order in which they were raised.
      - medium
      - One attempt at that cause: a third of the charge moved nothing (doc/failures/203)
      - hold bench at fast
-     - missed: 0.114 clock at fast after four recorded attempts; open in signoff/pending
+     - held after the cause was localised (RV-13): the switch's charge was not the cause; hold_crossing_time 0.0219 / 0.0361 / 0.0251 clock at typ / slow / fast
    * - RV-5
      - stab, gm and headroom loaded the buffer with 50 fF; the sampler is open in clocks 200 to
        215 and 1260 to 1279
@@ -215,6 +222,87 @@ Table 1 lists the findings in the order in which they were raised.
      - logic bench (releases at several phases near an edge); Icarus reset test; flow slack
        with recovery and removal at slow and fast
      - held: logic bench releases at six phases around an edge pass; reset test 0 unknown output bits over 29,814 samples; recovery and removal slack 76.24 and 0.200 ns
+   * - RV-11
+     - The cause in doc/failures/503 was wrong: with the 16u/8u mirror the first stage is
+       unstable on its own (50 or more edges from 0.27 mV below the trip at fast), spread by
+       undecoupled ib and vbn (68 and 34 mV pp); the offset change over the range stays at
+       1.25 LSB with the 4u/2u mirror
+     - high
+     - etal_cmp auto-zeroed while rrst is high (section 3): output-offset storage after the
+       first and the gain stage, S1 then S2 143 to 197 ns later, the balance switch 90 to 119
+       ns after S2; the output inverter's pull-up on its own bias line; the mirror stays 4u/2u;
+       doc/failures/503 corrected
+     - cmp_edge bench (rows cmp_single_edge, cmp_az_trip, cmp_az_order) at every corner;
+       offset bench, offset_linearity_mismatch over 30 samples; planted fault
+       ramp_balance_before_s2
+     - held (run of 2026-12-26 03:42): one output edge at 0.1, 1.3 and 2.5 V at typ / slow / fast; trip after zeroing 0.0079 / 0.0078 / 0.0072 mV; S2 to balance 91.7 / 112.2 / 84.9 ns; offset_linearity_mismatch 0.382 LSB (3 sigma of 30 samples, limit 0.5; 1.25 before)
+   * - RV-12
+     - benches/hold.py ran trim 7 at every corner, not the corner's searched code
+     - medium
+     - The hold bench runs the corner's own trim search (conv.trim_required)
+     - hold bench at typ, slow and fast
+     - held (run of 2026-12-26 03:42): trims 7 / 11 / 4 searched in the bench itself
+   * - RV-13
+     - The crossing time's residual halves every 0.1 V at the bottom of the range at fast
+     - medium
+     - Localised (doc/failures/203): an impact-ionisation current of etal_ramp's output cascode
+       XMOC into C_R, which grows as C_R's side falls (its source-drain voltage 3.42 V at
+       fast); the hold bench prints, per level, the drop across the ramp switch, the charge
+       into the comparator's ramp input and the bias lines' moves
+     - hold bench, row hold_crossing_time, at every corner
+     - held (run of 2026-12-26 03:42): with the cascodes in their own n-wells (attempt 8 of doc/failures/203) hold_crossing_time 0.0219 / 0.0361 / 0.0251 clock at typ / slow / fast (0.1135 at fast before)
+   * - RV-14
+     - stab loaded the buffer with a decided comparator only; from clock 1260 to 215 it drives
+       a balanced one through the balance switch
+     - medium
+     - A second stab case with the comparator balanced and zeroing (its held input on the
+       level); phase_margin is the worse of the cases
+     - stab bench at every corner
+     - held (run of 2026-12-26 03:42): phase margin with the comparator balanced 73.7 / 75.5 / 71.1 deg tracking, the worst case; decided 74.3 / 76.1 / 71.7 deg
+   * - RV-15
+     - The model's offset and delay tables step 0.1 V, so DNL cannot see offset structure
+       narrower than about 0.2 V
+     - low
+     - A known-answer test: a 1.2 LSB offset step 10 mV wide, in table rows 5 mV apart, must
+       move the model's DNL (about +1.2 and -0.4 LSB), the same table without it gives a flat
+       histogram; the datasheet says what the model's DNL can see
+     - etal/tests/test_model.py (test_narrow_offset_step_moves_dnl)
+     - held: the test passes; the auto-zero leaves the comparator's trip flat within 3 uV over
+       the range, so the tables' offset structure is the buffer's
+   * - RV-16
+     - etal_bias's R1 comment gave 284 um of rppd (l is per segment); the buffer's sink row had
+       no end dummies, its Miller capacitor's bottom plate sat on oz, and the inn spine ran
+       beside ib
+     - low
+     - Comment corrected (8 x 142 = 1136 um); end dummies on the XMN3/XMN4 row; the bottom plate
+       on out (XCC oz out, doc/failures/407); ib's spine with a vdda shield beside it
+     - signoff/etal_buf.toml (DRC, LVS, gm_ratio extracted)
+     - held (run of 2026-12-26 03:42): signoff/etal_buf.toml SIGNOFF PASS, DRC 0, LVS matched with the plates' order, gm_ratio extracted 1.273 / 1.263 / 1.353
+   * - RV-17
+     - The model drew the 1.3 V level's noise at every level, while the ramp line grows with the
+       count window
+     - low
+     - The model's table gives noise a level (table version 2), from the noise bench's lines at
+       the corner, each level with its own count window, linear between the noise deck's levels
+     - model bench; etal/tests/test_model.py (test_noise_follows_level: 1 and 3 LSB rows give
+       codes spread 1 and 3 LSB); etal/tests/test_noise.py (noise_by_level)
+     - held (run of 2026-12-26 03:42): the model's noise at 1.3 V 268 / 256 / 293 uV, largest over the levels 395 / 394 / 409 uV (typ / slow / fast)
+   * - RV-18
+     - The model bench's DNL and INL were largely the counting noise of about 100 hits a code
+     - low
+     - The bench prints each figure's counting sigma (etal.histogram.counting_sigma, known
+       answer against a noisy ideal quantiser) and the model's transfer without its noise draw
+       beside it; the datasheet says so
+     - model bench; etal/tests/test_histogram.py
+     - held (run of 2026-12-26 03:42): dnl 0.130 / 0.159 / 0.134 LSB with a counting sigma of 0.042 / 0.042 / 0.043 a code, without the noise draw 0.007 / 0.007 / 0.010; inl 0.187 / 0.166 / 0.264, without the noise draw 0.125 / 0.117 / 0.196
+   * - A-1
+     - Storing only the first stage's offset leaves the gain stage's (6 to 9 mV sigma) over a
+       first-stage gain that changes 2:1: 0.10 to 0.15 LSB sigma
+     - high
+     - The gain stage is auto-zeroed too (S2 stores x against stage 3's diode level), opened
+       after S1 has been stored and before the balance switch
+     - offset_linearity_mismatch; cmp_az_trip
+     - held (run of 2026-12-26 03:42): offset_linearity_mismatch 0.382 LSB; trip after zeroing under 8 uV at every corner
 
 3. Second review runs
 ---------------------
@@ -231,3 +319,90 @@ ramp bow of 0.029 LSB at 2.73 V at trim 15, a buffer error change of 0.0017 LSB 
 2.73 V and a comparator delay change of 0.011 ns. At the fast corner (VDDA 3.6 V) the buffer's
 PMOS pair hands over between 2.5 and 2.73 V, an offset step that the linearity budget counts
 (DR-4), which is why headroom_buffer runs at the slow corner only.
+
+4. Review of the auto-zero
+--------------------------
+
+The plan (output-offset storage after the first stage and the gain stage, S1 then S2, both
+before the balance switch, controlled from rrst_h) was read before it was built, against
+ip/etal_cmp.spice, etal_ramp.spice, etal_adc.spice, the benches and the controller. The
+reviewer built the plan as written in a prototype and ran it at typ, slow and fast (schematic,
+comparator alone, 8 mismatch samples at typ). With the prototype the comparator's residual at
+1.3 and 1.9 V after the endpoint line fell from 1.229 to 0.046 LSB (3 sigma of 8 samples), and
+no ringing was seen with its ramp input behind 20 kOhm. Table 2 holds the findings, with what
+the built design did about each.
+
+.. list-table:: Table 2. Auto-zero review findings
+   :header-rows: 1
+   :widths: 5 30 30 20 15
+
+   * - id
+     - failing case in the plan
+     - fix made
+     - covered by
+     - status
+   * - AZ-1
+     - Storage of 0.15 / 0.1 pF: cmp_delay 72.9 ns at fast, 0.1 V (limit 60), change 23.8 ns;
+       XMN9's gate divides a small C_S2
+     - C_S1 and C_S2 of 0.3 pF each (0.5 pF for C_S2 slowed the delay, doc/failures/508); the
+       gain stage's tail 14 uA; bottom-plate and wire loads estimated until drawn, then the
+       extracted view
+     - cmp_delay, cmp_delay_change (channel, extracted); signoff/etal_cmp.toml's delay row
+     - held (run of 2026-12-26 03:42): cmp_delay 51.5 / 49.7 / 55.0 ns, change 7.0 / 6.2 / 7.4 ns (typ / slow / fast, extracted)
+   * - AZ-2
+     - One starved inverter gives 10 to 12 ns, not 25; S1's step (1.2 to 5.7 mV at a1 - a2) is
+       lost if S2 opens before the stage-2 loop settles; 0.04 to 0.08 LSB of level dependence
+     - S1 to a replica node vr2 with half-size dummies (doc/failures/507); S2 after two long
+       starved inverters, 143 to 197 ns after S1
+     - cmp_az_trip (trip after zeroing, worst over 0.1, 1.3, 2.5 V) at every corner
+     - held (run of 2026-12-26 03:42): trip after zeroing 0.0079 / 0.0078 / 0.0072 mV, flat within a few uV over level
+   * - AZ-3
+     - S2's delay in etal_cmp and the balance switch's in etal_ramp are separate chains: no
+       guaranteed order
+     - Both chains from the same long starved cell; the balance switch after three of them,
+       S2 after two; the gap measured
+     - cmp_az_order (gap from S2 to the balance switch, at least 40 ns) at every corner;
+       planted fault ramp_balance_before_s2
+     - held (run of 2026-12-26 03:42): gap 91.7 / 112.2 / 84.9 ns; the planted fault fails cmp_az_trip and cmp_az_order
+   * - AZ-4
+     - The converted instant is S2's opening, not S1's; the hold bench and the model must follow
+     - The model's block deck takes bout at S2's opening; the hold bench's reference moves to
+       the same instant; the datasheet's frame timing names it
+     - model_agreement; hold bench
+     - held (run of 2026-12-26 03:42): model_agreement 0 / 0 / 0 LSB; hold_error against bout at S2's opening 0.0089 / 0.0083 / 0.0139 LSB
+   * - AZ-5
+     - Storage nodes hold only capacitors: DC and .noise measurements of the comparator
+       cannot run; offset, cmp_delay's DC column, the model's trip table and noise fixture B
+       stop
+     - offset, cmp_delay and the model's trip deck zero first and then find the trip on a slow
+       ramp in a transient; the noise deck measures the comparator with its storage loops
+       closed
+     - offset_linearity_mismatch; cmp_delay; model; noise
+     - held (run of 2026-12-26 03:42): the rebuilt benches run at every corner and over 30 samples
+   * - AZ-6
+     - The noise estimate of a sampled comparator was not defined
+     - etal/noise.py: the comparator sampled twice (weight 2 (1 - cos 2 pi f t_x) at the level's
+       own crossing time), the buffer's line at bout through the comparator's band, kT/C of
+       C_S1 referred by the first stage's gain, C_H's lines out
+     - noise bench; etal/tests/test_noise.py (white noise counted twice, flicker below 1/t_x
+       cancelled, missing and garbled tables)
+     - held (run of 2026-12-26 03:42): noise 372.8 / 370.6 / 387.6 uV (limit 500); comparator line 52.5 / 62.3 / 62.8 uV at the worst level
+   * - AZ-7
+     - The plan's claims that stage 3 starts each crossing from its trip point and that the
+       residual falls under 0.01 LSB did not hold as planned
+     - Superseded by the built design's runs (AZ-2)
+     - cmp_az_trip; offset_linearity_mismatch
+     - held: see AZ-2
+   * - AZ-8
+     - No layout needs were set; a1, a2 and x3 float for up to 82 us beside nets that swing
+       rail to rail
+     - layout/etal_cmp.tcl: S1A and S1B and their storage capacitors mirrored about the axis,
+       bottom plates on o1, o2 and x, a1, a2 and x3 each in one channel with vssa shields
+     - signoff/etal_cmp.toml (DRC, LVS, delay extracted); the channel's rows extracted
+     - held (run of 2026-12-26 03:42): signoff/etal_cmp.toml SIGNOFF PASS; cmp_delay extracted 51.5 / 49.7 / 55.0 ns
+
+Answers to the plan's questions, as built: vr2 is a 2 uA replica diode at XMN3's density rather
+than o1 (with o1 the two sides took S1's charge unequally, doc/failures/507); leakage over 80 us
+at fast and 85 C moves the trip by 0.10 to 0.13 mV, mostly a gain term; no storage node's
+junction is forward-biased at any level (the reviewer's runs). While zeroing, cmp_h sits at 2.2
+to 2.6 V and cmp at VDDD (logic 1), which the controller ignores until clock 236.

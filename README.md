@@ -41,7 +41,7 @@ listed below, one file each.
 | etal_buf | ip/etal_buf.spice, layout/etal_buf.tcl | two-stage Miller buffer, complementary pairs, current switches on replica Vgs stacks, 1:3 mirrors; drawn (170.7 x 365.7 um) |
 | etal_smp | ip/etal_smp.spice | CMOS transmission gate onto a 4 pF cap_cmim |
 | etal_ramp | ip/etal_ramp.spice | cascoded PMOS source with a 4-bit ratio trim onto 20 pF, reset, balance and ramp switches |
-| etal_cmp | ip/etal_cmp.spice, layout/etal_cmp.tcl | continuous-time comparator, NMOS and PMOS input pairs, auto-zeroed after stages 1 and 2 while the ramp is held; drawn (61.8 x 308.2 um) |
+| etal_cmp | ip/etal_cmp.spice, layout/etal_cmp.tcl | continuous-time comparator, NMOS and PMOS input pairs, auto-zeroed after stages 1 and 2 while the ramp is held; drawn (61.8 x 310.2 um) |
 | etal_lsu, etal_lsd | ip/etal_lsu.spice, ip/etal_lsd.spice | level shifters 1.2 V to 3.3 V (true and complement) and back |
 | etal_tmux | ip/etal_tmux.spice | input selector and the rppd test divider with matched switches |
 | etal_adc | ip/etal_adc.spice | the analog top (not a leaf) |
@@ -50,48 +50,45 @@ listed below, one file each.
 
 ## 3. Results
 
-The table gives every locked row of the specification as the whole CI run of 2026-12-25 19:10
-(`.ci/run` in a fresh clone of commit ed355e7, with an empty HOME) measured it. The view column
-says whether a figure comes from the model, from schematics or from the extracted buffer (the
-other analog blocks are schematics with junction areas and estimated wire loads in every view).
-The project's own rows, the mismatch spreads and the controller's flow figures are in the
-datasheet, section 8.
+The table gives every locked row of the specification as the whole CI run of 2026-12-26 03:42
+(`.ci/run` in a fresh clone of commit 8917229, with an empty HOME) measured it. The view column
+says whether a figure comes from the model, from schematics or from the extracted blocks: the
+buffer and the comparator are drawn, and every channel bench simulates both from their layouts
+(extracted, capacitance only); the other analog blocks are schematics with junction areas and
+estimated wire loads in every view. The project's own rows, the mismatch spreads and the
+controller's flow figures are in the datasheet, section 8.
 
 | row | limit | typ | slow | fast | bench | view |
 |---|---|---|---|---|---|---|
-| gm_ratio (buffer gm max/min, 0.1 to 2.5 V, 10 mV steps) | <= 1.4 | 1.271 | 1.262 | 1.353 | gm | extracted |
-| gm_ratio_mismatch (10 samples at typ) | <= 1.4 | 1.263 to 1.283 | | | gm | extracted |
-| phase_margin (unity gain, next stages as in use, worst over 0.1 to 2.5 V) | >= 55 deg | 74.5 | 76.2 | 71.9 | stab | extracted |
-| noise (estimate: .noise plus kT/C at the searched trim) | <= 500 uV | 371.3 | 366.1 | 386.0 | noise | extracted |
-| noise_stretch | <= 300 uV | 371.3 | 366.1 | 386.0 (stretch, missed) | noise | extracted |
+| gm_ratio (buffer gm max/min, 0.1 to 2.5 V, 10 mV steps) | <= 1.4 | 1.273 | 1.263 | 1.353 | gm | extracted |
+| gm_ratio_mismatch (10 samples at typ) | <= 1.4 | 1.268 to 1.285 | | | gm | extracted |
+| phase_margin (unity gain, next stages as in use, comparator decided and balanced, worst over 0.1 to 2.5 V) | >= 55 deg | 73.7 | 75.5 | 71.1 | stab | extracted |
+| noise (estimate: .noise plus kT/C at the searched trim, the comparator sampled twice) | <= 500 uV | 372.8 | 370.6 | 387.6 | noise | extracted |
+| noise_stretch | <= 300 uV | 372.8 | 370.6 | 387.6 (stretch, missed) | noise | extracted |
 | function_typ (\|code(1.3 V) - 502\|, controller acting) | <= 25 LSB | 7 | | | conv | extracted |
 | function | <= 50 LSB | 7 | 24 | 22 | conv | extracted |
-| conv_linearity (endpoint fit through 0.2 and 2.4 V, codes at 1.3 and 1.9 V) | <= 1.5 LSB | 0.27 | 0.45 | 0.50 | conv | extracted |
-| conv_linearity_mismatch (4 samples at typ) | <= 1.5 LSB | 0.18 to 0.73 | | | conv | extracted |
+| conv_linearity (endpoint fit through 0.2 and 2.4 V, codes at 1.3 and 1.9 V) | <= 1.5 LSB | 0.50 | 0.55 | 0.50 | conv | extracted |
+| conv_linearity_mismatch (4 samples at typ) | <= 1.5 LSB | 0.50 to 1.00 | | | conv | extracted |
 | test_mode (test-mode code against VDDA/2 at the pin) | <= 2 LSB | 0 | 0 | 0 | conv | extracted |
-| supply_current (both rails, over a frame, logic in transistors) | <= 300 uA | 176.8 | | | power | extracted |
-| startup (settle after VDDA passes 90 %, fast and slow ramps, a dip) | <= 20 us | 10.78 | 10.89 | 10.75 | startup | schematic |
-| dnl (1024-code histogram) | <= 0.5 LSB | 0.121 | 0.112 | 0.116 | model | model |
-| inl (endpoint) | <= 1 LSB | 0.278 | 0.197 | 0.408 | model | model |
-| inl_stretch | <= 0.5 LSB | 0.278 | 0.197 | 0.408 | model | model |
-| model_agreement (\|model - transistor code\| at 1.3 V) | <= 1 LSB | 0 | 0 | 1 | model | model, extracted |
+| supply_current (both rails, over a frame, logic in transistors) | <= 300 uA | 188.5 | | | power | extracted |
+| startup (settle after VDDA passes 90 %, fast and slow ramps, a dip) | <= 20 us | 10.77 | 10.88 | 10.74 | startup | schematic |
+| dnl (1024-code histogram) | <= 0.5 LSB | 0.130 | 0.159 | 0.134 | model | model |
+| inl (endpoint) | <= 1 LSB | 0.187 | 0.166 | 0.264 | model | model |
+| inl_stretch | <= 0.5 LSB | 0.187 | 0.166 | 0.264 | model | model |
+| model_agreement (\|model - transistor code\| at 1.3 V) | <= 1 LSB | 0 | 0 | 0 | model | model, extracted |
 | logic_bench (failed checks around the model) | 0 | 0 | | | logic | RTL, model |
 | logic_reset (unknown output bits, Icarus) | 0 | 0 | | | reset | RTL |
 | flow_routed (routing and DRC violations) | 0 | 0 | | | flow | routed |
 | flow_slack (worst setup and hold, slow and fast, 5 % derate) | >= 0 ns | 0.062 | | | flow | routed |
 
-The drawn buffer alone (`signoff run signoff/etal_buf.toml`, same run) ends SIGNOFF PASS: DRC
-clean, LVS matched, gm_ratio extracted within 1.4 at the three corners, and both of its planted
-faults caught. The channel's configuration (`signoff run signoff/etal.toml`) ends SIGNOFF OPEN,
-because the two rows below are missed and stand in signoff/pending. Its two planted faults are
-caught: trim loaded at every clock fails the logic bench (1,723 failed checks), and the ramp's
-cascode gate on vssa fails inl (4.27 to 4.79 LSB).
-
-Two project rows of the design review are missed, each after the attempts that its failure note
-records, and stand in signoff/pending: the crossing time's nonlinear part at the fast corner
-(0.114 clock against 0.05, doc/failures/203) and the offset residual under mismatch (1.25 LSB
-against 0.5 at 3 sigma of 30 samples, doc/failures/503). The review table is
-doc/design_review.rst.
+The drawn buffer alone (`signoff run signoff/etal_buf.toml`, same run) and the drawn comparator
+alone (`signoff run signoff/etal_cmp.toml`: DRC clean, LVS matched, its delay after the auto-zero
+extracted at the three corners, 54.9 ns against 60) each end SIGNOFF PASS, with their
+planted faults caught. The channel's configuration (`signoff run signoff/etal.toml`) ends
+SIGNOFF PASS, with its planted faults caught: the balance switch opened before S2 fails cmp_az_trip
+and cmp_az_order, trim loaded at every clock fails the logic bench, and the ramp's cascode gate
+on vssa failed inl in that run (it now aims at headroom_ramp, a shorter bench, after the run). signoff/pending is empty: every row is met, and the noise stretch of 300 uV (a stretch
+row, not a limit) is missed at 387.6 uV.
 
 ## 4. Set-up
 
@@ -120,33 +117,34 @@ of the corners, outside CI) and `make signoff`.
 
 ## 5. CI time
 
-The whole CI run named in section 3 took 29 min 2 s of wall time on this machine's 8 cores and
-186.8 core-minutes (11,088.9 s user plus 119.3 s system, from `/usr/bin/time -v`), and ended
-with exit code 0 and SIGNOFF OPEN. On a machine of 2 cores that is about 95 minutes of wall
-time, within CI's 120. The sign-off run of signoff/etal.toml took about 183 of those
-core-minutes; the installs, Python tests, builds and the buffer's own sign-off took the rest.
+The whole CI run named in section 3 took 35 min 14 s of wall time on this machine's 8 cores and
+199.3 core-minutes (11860.74 s user plus 100.08 s system, from `/usr/bin/time -v`), and ended
+with exit code 0. On a machine of 2 cores that is about 102 minutes of wall time, within
+CI's 120. No bench shares a result with another: each trim search runs its own ramps in its own
+run folder. In that run the planted fault ramp_cascode_gate_vssa reran the model bench at three
+corners (about 26 core-minutes at the model's 516 core-seconds a run); it now fails headroom_ramp
+instead (1.36 LSB at typ against 0.1, `signoff sim` on a patched copy), a bench of about one
+core-minute, which puts the next whole run at about 174 core-minutes, an estimate that no
+whole run has measured.
 
-A repeat on commit 37be1e0 (documents and the plot script) gave rc 0, the same values.csv, 183.9
-core-minutes and 28 min 49 s, and ended the same way.
+The table below gives each bench's cost. signoff does not time each run's CPU, so the figures
+are user plus system core-seconds of one `signoff sim` of the bench at typ with two workers
+(`/usr/bin/time -v`, 2026-12-26), on the netlists of the run above unless the bench changed
+after it, times its runs. They are estimates, not a split of the whole run.
 
-The table below splits the channel's sign-off by bench. signoff does not time each run's CPU, so
-each bench's share is the summed wall time of its ngspice runs (deck written to log closed, from
-the run folders' file times) over the sum for all benches, applied to the 181 core-minutes left
-after the flow and the Icarus runs, which took about 1.5. Ramp runs that two benches of one run
-need alike run once (benches/conv.shared_run).
-
-| bench | runs | core-minutes (share) | what a run is |
+| bench | runs | core-seconds a run at typ | what a run is |
 |---|---|---|---|
-| conv | 3 corners + 4 mismatch samples | 54 | trim search, then 10 frames and a two-frame run (4 frames in a sample), in a pool of 5 |
-| hold | 3 | 38 | 25 levels in a pool of 3 |
-| noise | 3 | 19 | trim search, then one deck with three levels |
-| model | 3, and 3 more under circuit fault 2 | 12 + 10 | trim search, block tables at 28 levels, a 1.3 V frame, the Verilator histogram |
-| power | 1 (typ) | 11 | trim search, two analog frames, 64 clocks of the gate-level controller |
-| drift | 3 corners x 2 supplies | 8 | trim search at 27 C and 3.3 V, a ramp run, a 2.5 V frame |
-| offset | 30 mismatch samples | 8 | DC sweeps of the trip at four levels |
-| startup, lsu, stab | 3, 12, 3 | 5, 4, 4 | one transient; both shifters at 4 supply pairs; 32 levels of AC |
-| trim, gm, cmp_delay, headroom | 2, 13, 3, 3 | 3, 2, 2, 1 | |
-| flow, logic, reset, logic fault | 1 each | about 1.5 in all | OpenROAD flow on one thread; Icarus runs of seconds |
+| conv | 3 corners + 4 mismatch samples | 403 to 427 | trim search (ramp runs stop at 2.6 V), then 10 frames and a two-frame run (4 frames in a sample) |
+| hold | 3 | 430 to 490 | trim search, 25 levels |
+| model | 3 (in the run above 3 more under circuit fault ramp_cascode_gate_vssa, which now fails headroom_ramp instead) | 516 | trim search, the noise deck, block tables at 28 levels, a 1.3 V frame, the Verilator histogram with and without the noise draw |
+| power | 1 (typ) | 379 to 423 | trim search, two analog frames on the event-list clock, 64 clocks of the gate-level controller |
+| noise | 3 | 210 | trim search, then one deck with three levels |
+| drift | 3 corners x 2 supplies | 186 for both supplies | trim search at 27 C and 3.3 V, a ramp run, a 2.5 V frame |
+| stab | 3 | 138 to 166 | 32 levels of AC, comparator decided and balanced |
+| offset | 30 mismatch samples | about 14 a sample | an auto-zero and a slow ramp through the trip at four levels |
+| trim | 2 | 72 | trim searches with the passives of the other end |
+| cmp_edge, cmp_delay, headroom, startup, lsu, gm | 3 each (lsu 12, gm 13) | under 70 each | short transients and DC sweeps |
+| flow, logic, reset, faults | 1 each, 5 faults | about 1.5 for flow and Icarus | OpenROAD flow on one thread; Icarus runs of seconds |
 
 ## 6. Repository
 

@@ -13,8 +13,8 @@ they cross. A test pin
 switches the buffer input to an on-chip divider at VDDA/2, so a production tester checks the
 channel from digital pins alone.
 
-Every figure in this datasheet comes from the whole CI run of 2026-12-25 19:10 (`.ci/run` in a
-fresh clone of commit ed355e7, with an empty HOME), unless it names another run. In that run the
+Every figure in this datasheet comes from the whole CI run of 2026-12-26 03:42 (`.ci/run` in a
+fresh clone of commit 8917229, with an empty HOME), unless it names another run. In that run the
 buffer and the comparator were simulated from their drawn layouts (extracted, capacitance only),
 the other analog blocks from their schematics with junction areas and estimated wire loads, the
 controller as RTL through d_cosim, and the system linearity on the real-number model.
@@ -89,7 +89,7 @@ less about 4 clocks of fixed delay). Then the top of the range is kept, and the 
 between 0 and one step (+4.9 %) above nominal. The benches search the trim on the ramp alone.
 From the pins, the nearest equivalent is the lowest code at which an input of 2.6 V reads below
 1023; that procedure was not run here. Trim and tst written at any time take effect at the next
-frame start. The codes that the search picked in the CI run of 19:10 are given below.
+frame start. The codes that the search picked in the CI run of 2026-12-26 03:42 are given below.
 
 | corner | typ | slow | fast |
 |---|---|---|---|
@@ -126,46 +126,54 @@ the bench that made it. Rows marked (project) are this design's own rows, from i
 review. Where a row runs mismatch samples, the spread of the samples at typ is given. Figures in
 bold miss their limit and stand in signoff/pending with their recorded attempts.
 
-Table 8.1. Channel characteristics (the CI run of 19:10).
+Table 8.1. Channel characteristics (the CI run of 2026-12-26 03:42).
 
 | figure | min | typ | max | limit | view | bench |
 |---|---|---|---|---|---|---|
-| buffer gm max/min, 0.1 to 2.5 V, 10 mV steps | 1.262 (slow) | 1.271 | 1.353 (fast) | <= 1.4 | extracted | gm |
-| the same, 10 mismatch samples at typ | 1.263 | | 1.283 | <= 1.4 | extracted | gm |
-| buffer phase margin, worst over 0.1 to 2.5 V, tracking | 71.9 (fast) | 74.5 | 76.2 (slow) | >= 55 deg | extracted | stab |
-| the same, sampler open | 79.3 (fast) | 82.1 | 83.5 (slow) | >= 55 deg | extracted | stab |
-| channel noise, estimate, worst of 0.1 / 1.3 / 2.5 V | 366.1 (slow) | 371.3 | 386.0 (fast) | <= 500 uV (stretch 300) | extracted | noise |
+| buffer gm max/min, 0.1 to 2.5 V, 10 mV steps | 1.263 (slow) | 1.273 | 1.353 (fast) | <= 1.4 | extracted | gm |
+| the same, 10 mismatch samples at typ | 1.268 |  | 1.285 | <= 1.4 | extracted | gm |
+| buffer phase margin, worst over 0.1 to 2.5 V, tracking, comparator decided | 71.7 (fast) | 74.3 | 76.1 (slow) |  | extracted | stab |
+| the same, sampler open | 79.1 (fast) | 81.9 | 83.3 (slow) |  | extracted | stab |
+| the same with the comparator balanced and zeroing, tracking (worst of all cases: phase_margin) | 71.1 (fast) | 73.7 | 75.5 (slow) | >= 55 deg | extracted | stab |
+| the same, comparator balanced, sampler open | 78.8 (fast) | 81.7 | 83.2 (slow) |  | extracted | stab |
+| channel noise, estimate, worst of 0.1 / 1.3 / 2.5 V | 370.6 (slow) | 372.8 | 387.6 (fast) | <= 500 uV (stretch 300) | extracted | noise |
 | \|code(1.3 V) - 502\| after the trim search | 7 (typ) | 7 | 24 (slow) | <= 25 at typ, <= 50 | extracted | conv |
-| linearity at 1.3 and 1.9 V, endpoint fit through 0.2 and 2.4 V | 0.27 (typ) | 0.27 | 0.50 (fast) | <= 1.5 LSB | extracted | conv |
-| the same, 4 mismatch samples at typ | 0.18 | | 0.73 | <= 1.5 LSB | extracted | conv |
-| the same on fractional codes (crossing time) | 0.087 (typ) | 0.087 | 0.162 (fast) | | extracted | conv |
-| test-mode code against VDDA/2 at the pin | 0 | 0 | 0 | <= 2 LSB | extracted | conv |
-| divider midpoint against VDDA/2 | 0.022 (fast) | 0.035 | 0.078 (slow) | | extracted | conv |
-| code of 0.1 V / 2.5 V | 20 / 935 (slow) | 22 / 968 | 22 / 968 (typ) | >= 8 / <= 1015 | extracted | conv |
-| second frame at 1.3 V after 2.8 V, VDDA 20 us late (project) | 0 | 0 | 0 | <= 1 LSB | extracted | conv |
-| DNL, 1024-code histogram, about 100 conversions a code | 0.112 (slow) | 0.121 | 0.121 (typ) | <= 0.5 LSB | model | model |
-| INL, endpoint | 0.197 (slow) | 0.278 | 0.408 (fast) | <= 1 LSB (stretch 0.5) | model | model |
-| model linearity at 1.3 and 1.9 V on crossing times, endpoint fit through 0.2 and 2.4 V | 0.135 (slow) | 0.141 | 0.232 (fast) | | model | model |
-| \|model code - transistor code\| at 1.3 V, same trim (crossing times beside it) | 0 (typ) | 0 (0.024) | 1 (fast, 0.032) | <= 1 LSB | model, extracted | model |
-| noise a conversion in the model, estimate at 1.3 V | 257 (slow) | 268 | 290 (fast) | | extracted | model |
-| supply current, both rails, over a frame, worst end of the range (analog 162.7, logic 14.1) | | 176.8 | | <= 300 uA at typ | extracted | power |
-| bias start-up, after VDDA passes 90 % | 10.75 (fast) | 10.78 | 10.89 (slow) | <= 20 us | schematic | startup |
-| comparator delay on the ramp, worst over common mode (project) | 45.6 (slow) | 45.7 | 47.7 (fast) | <= 60 ns | schematic | cmp_delay |
-| its change over common mode (project) | 5.3 (typ) | 5.3 | 5.8 (fast) | <= 12 ns | schematic | cmp_delay |
-| hold error, nonlinear part over 25 levels (project) | 0.019 (slow) | 0.030 | 0.044 (fast) | <= 0.05 LSB | extracted | hold |
-| crossing time, nonlinear part over 25 levels (project) | 0.022 (slow) | 0.037 | **0.114 (fast)** | <= 0.05 clock | extracted | hold |
-| offset residual at 1.3 / 1.9 V after the endpoint line, 3 sigma of 30 samples at typ (project) | | **1.25** | | <= 0.5 LSB | extracted | offset |
-| ramp slope change at a kept trim, VDDA 3.0 / 3.6 V (project) | 0.13 (fast) | 0.19 / 0.26 | 0.69 (slow) | <= 3 % | extracted | drift |
-| ramp bow at 2.73 V, trim 15 (project) | 0.027 (slow) | 0.029 | 0.054 (fast) | <= 0.1 LSB | schematic | headroom |
-| buffer error change 2.5 to 2.73 V, slow (project) | | 0.0003 | | <= 0.05 LSB | extracted | headroom |
-| comparator delay change 2.5 to 2.73 V (project) | 0.001 (slow) | 3.58 | 3.58 (typ) | <= 12 ns | schematic | headroom |
+| linearity at 1.3 and 1.9 V, endpoint fit through 0.2 and 2.4 V | 0.50 (typ) | 0.50 | 0.55 (slow) | <= 1.5 LSB | extracted | conv |
+| the same, 4 mismatch samples at typ | 0.50 |  | 1.00 | <= 1.5 LSB | extracted | conv |
+| the same on fractional codes (crossing time) | 0.040 (typ) | 0.040 | 0.059 (slow) |  | extracted | conv |
+| test-mode code against VDDA/2 at the pin | 0 (typ) | 0 | 0 (typ) | <= 2 LSB | extracted | conv |
+| divider midpoint against VDDA/2 | 0.022 (fast) | 0.034 | 0.078 (slow) |  | extracted | conv |
+| code of 0.1 V / 2.5 V | 21 (slow) / 935 (slow) | 22 / 968 | 22 (typ) / 968 (typ) | >= 8 / <= 1015 | extracted | conv |
+| second frame at 1.3 V after 2.8 V, VDDA 20 us late (project) | 0 (typ) | 0 | 0 (typ) | <= 1 LSB | extracted | conv |
+| DNL, 1024-code histogram, about 100 conversions a code | 0.130 (typ) | 0.130 | 0.159 (slow) | <= 0.5 LSB | model | model |
+| its counting sigma a code, at the noisiest level | 0.042 (slow) | 0.042 | 0.043 (fast) |  | model | model |
+| DNL of the same ramp without the noise draw | 0.007 (slow) | 0.007 | 0.010 (fast) |  | model | model |
+| INL, endpoint | 0.166 (slow) | 0.187 | 0.264 (fast) | <= 1 LSB (stretch 0.5) | model | model |
+| INL without the noise draw (counting sigma at a transition beside it) | 0.117 (slow) / 0.030 (typ) | 0.125 / 0.030 | 0.196 (fast) / 0.030 (fast) |  | model | model |
+| model linearity at 1.3 and 1.9 V on crossing times, endpoint fit through 0.2 and 2.4 V | 0.094 (typ) | 0.094 | 0.125 (fast) |  | model | model |
+| \|model code - transistor code\| at 1.3 V, same trim (crossing times beside it) | 0 (typ) / 0.031 (slow) | 0 / 0.031 | 0 (typ) / 0.045 (fast) | <= 1 LSB | model, extracted | model |
+| noise a conversion in the model at 1.3 V / largest over the levels (each its own count window) | 256 (slow) / 394 (slow) | 268 / 395 | 293 (fast) / 409 (fast) |  | extracted | model |
+| supply current, both rails, over a frame, worst end of the range |  | 188.5 |  | <= 300 uA at typ | extracted | power |
+| bias start-up, after VDDA passes 90 % | 10.74 (fast) | 10.77 | 10.88 (slow) | <= 20 us | schematic | startup |
+| comparator delay on the ramp after its auto-zero, worst over common mode (project) | 49.7 (slow) | 51.5 | 55.0 (fast) | <= 60 ns | extracted | cmp_delay |
+| its change over common mode (project) | 6.2 (slow) | 7.0 | 7.4 (fast) | <= 12 ns | extracted | cmp_delay |
+| output edges less one on a 0.1 mV/us ramp after the auto-zero, 0.1 / 1.3 / 2.5 V (project) | 0 (typ) | 0 | 0 (typ) | 0 | extracted | cmp_edge |
+| trip against the held input after the auto-zero, worst level, mV (project) | 0.0072 (fast) | 0.0079 | 0.0079 (typ) | <= 0.1 mV | extracted | cmp_edge |
+| time from S2 opening to the balance switch opening, ns (project) | 84.9 (fast) | 91.7 | 112.2 (slow) | >= 40 ns | extracted | cmp_edge |
+| hold error against bout at S2's opening, nonlinear part over 25 levels (project) | 0.0083 (slow) | 0.0089 | 0.0139 (fast) | <= 0.05 LSB | extracted | hold |
+| crossing time, nonlinear part over 25 levels (project) | 0.0219 (typ) | 0.0219 | 0.0361 (slow) | <= 0.05 clock | extracted | hold |
+| offset residual at 1.3 / 1.9 V after the endpoint line, 3 sigma of 30 samples at typ (project) |  | 0.382 |  | <= 0.5 LSB | extracted | offset |
+| ramp slope change at a kept trim, VDDA 3.0 / 3.6 V (project) | 0.15 | 0.18 / 0.25 | 0.67 | <= 3 % | extracted | drift |
+| ramp bow at 2.73 V, trim 15 (project) | 0.008 (slow) | 0.008 | 0.023 (fast) | <= 0.1 LSB | schematic | headroom |
+| buffer error change 2.5 to 2.73 V, slow (project) |  | 0.0003 |  | <= 0.05 LSB | extracted | headroom |
+| comparator delay change 2.5 to 2.73 V (project) | 0.006 (slow) | 3.979 | 3.979 (typ) | <= 12 ns | extracted | headroom |
 | level shifters at VDDA 3.0 / 3.6 V against VDDD 1.08 / 1.32 V (project) | works | works | works | works | schematic | lsu |
 | trim codes to spare, passives of the other end (project) | 1 | | 1 | >= 1 | extracted | trim |
-| \|code(1.3 V) - 502\|, passives of the other end (project) | 19 (fast) | | 20 (slow) | <= 50 LSB | extracted | trim |
+| \|code(1.3 V) - 502\|, passives of the other end (project) | 19 | | 20 | <= 50 LSB | extracted | trim |
 
 Table 8.2 gives the controller's figures.
 
-Table 8.2. Controller (the CI run of 19:10).
+Table 8.2. Controller (the CI run of 2026-12-26 03:42).
 
 | figure | value | limit | view | bench |
 |---|---|---|---|---|
@@ -185,12 +193,23 @@ OpenSTA on the routed netlist and its parasitics, at the kit's slow (1.08 V, 125
 `make lvs` fails as installed and was not run.
 
 The drawn buffer alone (signoff/etal_buf.toml, same run) is clean in DRC, matches in LVS and
-meets its gm ratio extracted at the three corners. The buffer and the other blocks were also run
+meets its gm ratio extracted at the three corners. The drawn comparator alone
+(signoff/etal_cmp.toml, same run) is clean in DRC, matches in LVS and meets its delay after the
+auto-zero extracted at the three corners (54.9 ns at its worst, against 60).
+
+The model's DNL and INL come from a histogram of about 100 conversions a code with the noise
+draw, so they carry counting noise: one sigma a code of 0.0423 LSB for DNL (about 3.3 times that
+at the worst of 1022 codes) and 0.0299 LSB for INL at a transition, from the noise and the
+ramp's step (etal.histogram.counting_sigma). The same ramp without the noise draw gives DNL
+0.0074 and INL 0.1251 LSB at typ, which is what the tables alone give. The tables step 0.1 V
+in the level (10 to 20 mV would be needed to see more), so the model's DNL cannot see offset
+structure narrower than about 0.2 V; a planted 10 mV offset step in finer rows moves DNL by
+about 1 LSB (etal/tests/test_model.py). The buffer and the other blocks were also run
 once at the crossings of the corners, outside CI (doc/crossings.md).
 
 ## 9. Curves
 
-The curves below are made by doc/plots/make_plots.py from the tables that the CI run of 19:10
+The curves below are made by doc/plots/make_plots.py from the tables that the CI run of 2026-12-26 03:42
 left in its run folders. Each caption names the run and the view.
 
 ![buffer input-stage gm over common mode](plots/gm_vcm.png)
@@ -210,11 +229,23 @@ left in its run folders. Each caption names the run and the view.
 ## 10. Layout
 
 The buffer is drawn by layout/etal_buf.tcl from the kit's device generators in Magic and
-measures 170.7 x 365.0 um. Each input pair is common-centroid with dummies at both ends, and the
+measures 170.7 x 365.7 um. Each input pair is common-centroid with dummies at both ends, and the
 1:3 mirrors and the current switches' replica stacks are interdigitated from one unit. The plot
 is made by doc/plots/etal_buf_layout.py from build/layout/etal_buf.gds.
 
 ![etal_buf layout](plots/etal_buf_layout.png)
+
+The comparator is drawn by layout/etal_cmp.tcl and measures 61.8 x 310.2 um (19,175 um2). Its
+devices sit in rows of units without their own rings, one tap ring a row segment. Both input
+pairs are checkerboards over two rows with dummies at both ends, and the mirror XMN3/XMN4 and
+the summing stage's sources XMP3/XMP4 are interdigitated from one unit with dummies. The first
+storage pair (XCS1A/XCS1B) and its switches S1A/S1B with their charge dummies are mirrored about
+the signal axis. The storage capacitors' bottom plates are on the driven nodes o1, o2 and x,
+and the floating nodes a1, a2 and x3 each stay in one routing channel with vssa shields beside
+them. The decoupling and delay capacitors lie over the device rows. The plot is made by
+doc/plots/etal_cmp_layout.py from build/layout/etal_cmp.gds.
+
+![etal_cmp layout](plots/etal_cmp_layout.png)
 
 ## 11. Verification
 
@@ -226,19 +257,21 @@ Table 11.1. Benches.
 | bench | what it runs |
 |---|---|
 | gm | the buffer as a follower with its next stages, input ramped up and down at 10 V/ms; gm from the difference of the two errors, gm = 2 s C_c / (e_up - e_down), in 10 mV steps |
-| stab | Middlebrook's voltage injection in the unity-gain loop, 25 levels tracking and 7 with the sampler open |
-| noise | the corner's trim search, then .noise of each source once (buffer at the hold node, comparator at its trip point, ramp current weighted by the count window from 1 Hz) plus kT/C of C_H and C_R, summed as RSS |
+| stab | Middlebrook's voltage injection in the unity-gain loop, 25 levels tracking and 7 with the sampler open, each with the comparator decided and with it balanced and zeroing |
+| noise | the corner's trim search, then .noise of each source once (buffer at bout through the comparator's band, the comparator's first stage with its storage loops closed, weighted for two samples at the level's crossing time, ramp current weighted by the level's count window from 1 Hz) plus kT/C of C_R and of the comparator's storage over its first-stage gain, summed as RSS |
 | startup | the bias with its loads at a 1 us and a 100 us supply ramp and a dip to 0.5 V |
 | conv | the trim search on the ramp alone, then one transistor frame a level with the controller acting through d_cosim, and a two-frame run with VDDA late |
 | power | a frame at each end of the range, and the synthesised controller in kit transistors |
-| cmp_delay, offset, headroom, lsu | the comparator on the channel's ramp at 25 levels; buffer and comparator DC offset at four levels; linearity up to 2.73 V; both level shifters at four supply pairs |
+| cmp_delay, offset, headroom, lsu | the comparator on the channel's ramp at 25 levels after an auto-zero; buffer and comparator offset at four levels, each an auto-zero then a slow ramp through the trip; linearity up to 2.73 V; both level shifters at four supply pairs |
+| cmp_edge | the comparator alone at 0.1, 1.3 and 2.5 V: an auto-zero, the balance switch's timing against S2, then a 0.1 mV/us ramp through the trip, counting output edges |
 | hold, drift, trim | 25 levels with bench controls; the slope at a trim kept from 27 C; the trim with the passives of the other end |
-| model | the corner's own trim search; tables from transistor runs at that trim (the effective ramp, v(C_R) plus the comparator input's charge over the ramp node's capacitance; offset and delay at 28 levels from 0.05 to 2.75 V; the fixed delays; noise at 1.3 V); a 1.3 V transistor frame; the model's 1.3 V conversion without its noise draw and its histogram with it |
+| model | the corner's own trim search; tables from transistor runs at that trim (the effective ramp, v(C_R) plus the comparator input's charge over the ramp node's capacitance; offset (bout at the comparator's S2 opening, less the level, plus the trip after an auto-zero) and delay at 28 levels from 0.05 to 2.75 V; the fixed delays; noise at each level with its own count window); a 1.3 V transistor frame; the model's 1.3 V conversion without its noise draw, and its histogram with and without it |
 | logic, reset, flow | the controller around the model in Icarus; its reset test in Icarus; the stock OpenROAD flow at slow and fast |
 
 ## 12. Open items
 
-Two rows are missed and stand in signoff/pending, each with its attempts recorded. The crossing
-time's nonlinear part at the fast corner is 0.114 clock against 0.05 (doc/failures/203, four
-attempts). The offset residual under mismatch is 1.25 LSB against 0.5, set by the comparator's
-4u/2u mirror (doc/failures/503, three attempts). The noise stretch of 300 uV is not met.
+No row is missed, and signoff/pending is empty. The noise stretch of 300 uV (a stretch row) is
+not met: the estimate is 387.6 uV at its worst corner, mostly the ramp source's line over the
+2.5 V level's count window. The ramp, the sampler and the other analog blocks are not drawn yet:
+their figures carry estimated wire loads, and the ramp's layout must give its two cascodes
+their own n-wells (doc/failures/203).
