@@ -7,7 +7,6 @@ from __future__ import annotations
 import concurrent.futures as cf
 import fcntl
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -20,8 +19,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from channel import (CMP_LOAD, T_CLK, BenchError, breakpoint_source, build_controller,  # noqa: E402
-                     env, header_text, kit_drivers, need, run_ngspice, stdcells, supplies,
-                     startup_steps, trim_sources)
+                     env, header_text, kit_drivers, need, probe_top, run_ngspice, stdcells,
+                     supplies, startup_steps, trim_sources)
 import conv  # noqa: E402
 import noise as noise_bench  # noqa: E402
 from etal import histogram, linearity, model_tables, noise, table  # noqa: E402
@@ -42,26 +41,13 @@ T_SMP = 18e-6                # as conv's trim deck: smp falls, then rrst 2 us la
 T_REL = 20e-6
 
 
-def probe_top() -> str:
-    """ip/etal_adc.spice as etal_adc_probe: a 0 V source in the comparator's ramp input lead."""
-    with open(os.path.join(ROOT, "ip", "etal_adc.spice")) as fh:
-        text = fh.read()
-    text, n_sub = re.subn(r"(?m)^\.subckt etal_adc ", ".subckt etal_adc_probe ", text)
-    text, n_end = re.subn(r"(?m)^\.ends etal_adc\b.*$",
-                          "Vprobe vramp vramp_cmp 0\n.ends etal_adc_probe", text)
-    text, n_cmp = re.subn(r"(?m)^(Xcmp\s+\S+\s+\S+\s+)vramp\b", r"\1vramp_cmp", text)
-    if (n_sub, n_end, n_cmp) != (1, 1, 1):
-        raise BenchError("ip/etal_adc.spice: no single etal_adc subcircuit with an Xcmp on vramp")
-    return text
-
-
 def ramp_deck(header: str, trim: int) -> str:
     t_stop = T_REL + RAMP_CLOCKS * T_CLK + 0.1e-6
     return f"""etal model: effective ramp at trim {trim}, balanced at {V_AGREE} V
 {header}
 .include {env("SIGNOFF_NETLIST")}
 .include {stdcells()}
-{probe_top()}
+{probe_top(ROOT)}
 Xadc vdda 0 vddd vin smp rrst tst t3 t2 t1 t0 cmp etal_adc_probe
 {supplies()}
 Vin vin_s 0 pwl(0 0 1u {V_AGREE})
